@@ -1,0 +1,31 @@
+* TIA linearity, 100 kOhm range, 0.3 Vpp at 10 MHz
+.include cells/tia.spice
+.include benches/photodiode.spice
+.param cpd=0.7p tramp=1u tsine=150u fsine=10meg isine=1.5u
+
+* Supply ramp, reference and range pin
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+iref vdd iref dc 20u
+rref vdd iref 10meg
+vrange range 0 {vdd}
+rrange range high_gain 1k
+
+* Photodiode with a zero-mean sine
+xpd pd in photodiode cpd={cpd}
+isig 0 pd sin(0 {isine} {fsine} {tsine})
+xdut vdd 0 in out iref high_gain tia
+cload out 0 0.5p
+
+* Time grid for the measured window
+* Its edges are breakpoints, so the solver keeps short steps there without a global maximum step.
+vgrid grid 0 pulse(0 1 150.7u 0.1n 0.1n 0.8n 2n)
+rgrid grid 0 1k
+
+.control
+save v(out)
+tran 0.2n 153u 150.8u 10n uic
+set wr_singlescale
+set wr_vecnames
+wrdata sine.txt v(out)
+.endc
+.end

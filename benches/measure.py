@@ -1,0 +1,620 @@
+#!/usr/bin/env python3
+"""Testbench measurements
+
+Loop probe
+----------
+Loop gain is measured with the probe of M. Tian, V. Visvanathan, J. Hantgan and
+K. Kundert, "Striving for small-signal stability", IEEE Circuits and Devices
+Magazine, 2001. The loop is broken at one wire. Node ``a`` is the driving side
+and node ``b`` the loaded side, where the signal enters the rest of the loop.
+The deck places the probe and runs two AC analyses, exactly as follows::
+
+    vloop a b dc 0 ac 1
+    iloop 0 b dc 0 ac 0
+
+    .control
+    set wr_singlescale
+    set wr_vecnames
+    ac dec 20 1 100g
+    wrdata loop_v.txt v(a) v(b)
+    alter vloop acmag=0
+    alter iloop acmag=1
+    ac dec 20 1 100g
+    wrdata loop_i.txt i(vloop)
+    .endc
+
+Run 1 drives 1 V in series with the wire (v(a) - v(b) = 1, which is checked).
+Run 2 pushes 1 A into ``b``, and i(vloop) is the current from ``a`` to ``b``
+through the probe. The node names are free, but the two vectors of
+``loop_v.txt`` must come in this order, driving side first. With
+va = v(a), vb = v(b) from run 1 and i = i(vloop) from run 2, the return ratio is
+
+    T = (i (va - vb) - vb) / ((i + 2) vb - (1 + i) va)
+
+which is Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -va / vb and
+Ti = -i / (1 + i). T is positive and large at low frequency for a
+negative-feedback loop.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr, flush=True)
+
+
+# Simulator output reader
+
+@dataclass
+class Table:
+    path: str
+    scale_name: str
+    scale: np.ndarray
+    columns: dict = field(default_factory=dict)
+
+    def column(self, name):
+        key = name.lower()
+        if key in self.columns:
+            return self.columns[key]
+
+        # Accept both spellings of a branch current
+        match = re.fullmatch(r"i\((.+)\)", key)
+        alias = f"{match.group(1)}#branch" if match else None
+        if alias in self.columns:
+            return self.columns[alias]
+
+        found = " ".join(self.columns) or "none"
+        raise MeasureError(f"{self.path}:1: no column '{name}' (found: {found})")
+
+    def names(self):
+        return list(self.columns)
+
+
+def read_table(path, scale_name):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    if not lines or not lines[0].strip():
+        raise MeasureError(f"{path}:1: empty file or no header line")
+
+    # Parse the header
+    header = [name.lower() for name in lines[0].split()]
+    if header[0] != scale_name:
+        raise MeasureError(
+            f"{path}:1: first column is '{header[0]}', expected '{scale_name}' "
+            "(write with wr_vecnames set)")
+    groups = []
+    for position, name in enumerate(header[1:], start=1):
+        if name == scale_name:
+            raise MeasureError(
+                f"{path}:1: '{scale_name}' repeated in the header (set wr_singlescale)")
+        if groups and groups[-1][0] == name:
+            if len(groups[-1][1]) == 2:
+                raise MeasureError(f"{path}:1: '{name}' appears more than twice")
+            groups[-1][1].append(position)
+        elif any(name == existing for existing, _ in groups):
+            raise MeasureError(f"{path}:1: column '{name}' appears twice")
+        else:
+            groups.append((name, [position]))
+
+    # Parse the rows
+    width = len(header)
+    rows = []
+    line_numbers = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields, the header has {width}")
+        try:
+            values = [float(text) for text in fields]
+        except ValueError:
+            bad = next(text for text in fields if not _is_number(text))
+            raise MeasureError(f"{path}:{number}: not a number: '{bad}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        rows.append(values)
+        line_numbers.append(number)
+    if not rows:
+        raise MeasureError(f"{path}:2: no data rows")
+    data = np.array(rows)
+
+    # Check the scale
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        raise MeasureError(
+            f"{path}:{line_numbers[index]}: {scale_name} does not increase "
+            f"({data[index - 1, 0]:g} then {data[index, 0]:g})")
+
+    table = Table(path, scale_name, data[:, 0])
+    for name, positions in groups:
+        if len(positions) == 2:
+            table.columns[name] = data[:, positions[0]] + 1j * data[:, positions[1]]
+        else:
+            table.columns[name] = data[:, positions[0]]
+    progress(f"read {path}: {len(rows)} points, {scale_name} "
+             f"{data[0, 0]:.4g} to {data[-1, 0]:.4g}")
+    return table
+
+
+def _is_number(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+# Interpolation and averaging
+
+def interpolate_log(frequency, values, at):
+    return float(np.interp(np.log10(at), np.log10(frequency), values))
+
+
+def window_mean(time, values, start, stop, what="window"):
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(
+            f"{what} {start:.4g} s to {stop:.4g} s lies outside the data "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    if stop <= start:
+        raise MeasureError(f"{what} is empty ({start:.4g} s to {stop:.4g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    area = np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2
+    return float(area / (stop - start))
+
+
+def magnitude_db(values, path):
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"{path}: magnitude is zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+# Transimpedance, bandwidth and ripple
+
+REFERENCE_HZ = 2e6
+RIPPLE_START_HZ = 1e5
+
+
+def measure_ac(frequency, zt, path="ac data"):
+    level = magnitude_db(zt, path)
+    if frequency[0] > RIPPLE_START_HZ * (1 + 1e-9):
+        raise MeasureError(f"{path}: data start at {frequency[0]:.4g} Hz, above 100 kHz")
+    if frequency[-1] <= REFERENCE_HZ:
+        raise MeasureError(f"{path}: data end at {frequency[-1]:.4g} Hz, not above 2 MHz")
+
+    # Interpolate the 2 MHz level
+    reference = interpolate_log(frequency, level, REFERENCE_HZ)
+    limit = reference - 3
+
+    # Find the first fall below the limit
+    below = (frequency > REFERENCE_HZ) & (level < limit)
+    if not np.any(below):
+        raise MeasureError(
+            f"{path}: |Z_T| never falls 3 dB below its 2 MHz value "
+            f"(data end at {frequency[-1]:.4g} Hz)")
+    index = int(np.argmax(below))
+    if frequency[index - 1] < REFERENCE_HZ:
+        low_frequency, low_level = REFERENCE_HZ, reference
+    else:
+        low_frequency, low_level = frequency[index - 1], level[index - 1]
+    fraction = (low_level - limit) / (low_level - level[index])
+    log_f3 = math.log10(low_frequency) + fraction * (
+        math.log10(frequency[index]) - math.log10(low_frequency))
+    f3 = 10 ** log_f3
+
+    # Find the band's extremes
+    def band(stop):
+        inside = (frequency > RIPPLE_START_HZ) & (frequency < stop)
+        ends = [interpolate_log(frequency, level, RIPPLE_START_HZ),
+                interpolate_log(frequency, level, stop)]
+        return np.concatenate((level[inside], ends))
+
+    highest = float(np.max(band(f3)))
+    lowest = float(np.min(band(f3 / 4)))
+    return {
+        "zt_dbohm": reference,
+        "bw_mhz": f3 / 1e6,
+        "ripple_db": highest - lowest,
+        "peak_db": highest - reference,
+    }
+
+
+# Input-referred noise
+
+NOISE_START_HZ = 1e6
+NOISE_STOP_HZ = 40e6
+
+
+def measure_noise(frequency, density, path="noise data"):
+    # Note that ngspice stops a noise sweep on the last grid point below its stop
+    # frequency, so the deck must sweep past 40 MHz (dec 20 1meg 50meg).
+    if frequency[0] > NOISE_START_HZ * (1 + 1e-9) or frequency[-1] < NOISE_STOP_HZ * (1 - 1e-9):
+        raise MeasureError(
+            f"{path}: data cover {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+            "not 1 to 40 MHz (sweep past 40 MHz)")
+    power = np.asarray(density, dtype=float) ** 2
+    inside = (frequency > NOISE_START_HZ) & (frequency < NOISE_STOP_HZ)
+    points = np.concatenate(([NOISE_START_HZ], frequency[inside], [NOISE_STOP_HZ]))
+    samples = np.interp(points, frequency, power)
+    integral = np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2
+    average = math.sqrt(integral / (NOISE_STOP_HZ - NOISE_START_HZ))
+    return {"inoise_pa": average * 1e12}
+
+
+# Step response
+
+def measure_step(time, voltage, t0):
+    baseline = window_mean(time, voltage, t0 - 10e-9, t0, "baseline window")
+    final = window_mean(time, voltage, t0 + 50e-9, t0 + 60e-9, "final-value window")
+    height = final - baseline
+    if abs(height) < 1e-3:
+        raise MeasureError(f"step of {height * 1e3:.3g} mV is smaller than 1 mV")
+    direction = 1.0 if height > 0 else -1.0
+    progress(f"step: baseline {baseline:.6g} V, final {final:.6g} V")
+
+    after = time >= t0
+    times = time[after]
+    deviation = voltage[after] - final
+
+    # Measure overshoot in the step direction
+    excursion = float(np.max(direction * deviation))
+    overshoot = max(0.0, excursion) / abs(height) * 100
+
+    # Find the last exit from the 1 % band
+    tolerance = 0.01 * abs(height)
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size == 0:
+        settle = 0.0
+    elif outside[-1] == times.size - 1:
+        progress("step: the output never settles within 1 % in the data")
+        settle = times[-1] - t0
+    else:
+        last = outside[-1]
+        edge = math.copysign(tolerance, deviation[last])
+        fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+        settle = times[last] + fraction * (times[last + 1] - times[last]) - t0
+    return {"overshoot_pct": overshoot, "settle_ns": settle * 1e9}
+
+
+# Linearity from a fitted sine
+
+FULL_SCALE_V = 0.3
+
+
+def measure_sine(time, voltage, frequency, periods=20):
+    if frequency <= 0 or periods <= 0:
+        raise MeasureError("sine frequency and period count must be positive")
+    start = time[-1] - periods / frequency
+    if start < time[0]:
+        raise MeasureError(
+            f"data span {time[-1] - time[0]:.4g} s, shorter than {periods:g} periods")
+
+    # Weight each point by its share of the time axis so that dense steps do not bias the fit
+    window = time >= start
+    times = time[window]
+    weights = np.zeros(times.size)
+    weights[1:] += np.diff(times) / 2
+    weights[:-1] += np.diff(times) / 2
+    phase = 2 * math.pi * frequency * times
+    basis = np.column_stack((np.ones(times.size), np.sin(phase), np.cos(phase)))
+    root = np.sqrt(weights)[:, None]
+    coefficients, *_ = np.linalg.lstsq(basis * root, voltage[window] * root[:, 0], rcond=None)
+    offset, sine, cosine = coefficients
+    residual = float(np.max(np.abs(voltage[window] - basis @ coefficients)))
+    return {
+        "error_pct": residual / FULL_SCALE_V * 100,
+        "vpp": 2 * math.hypot(sine, cosine),
+    }
+
+
+# Pulse transimpedance
+
+HIGH_GAIN_OHM = 100e3
+LOW_GAIN_OHM = 10e3
+
+
+def find_pulses(time, current):
+    baseline = float(np.median(current))
+    deviation = np.abs(current - baseline)
+    largest = float(np.max(deviation))
+    if largest == 0:
+        raise MeasureError("isig has no pulses")
+
+    # Split into regions away from the baseline
+    active = deviation > 1e-3 * largest
+    edges = np.diff(active.astype(int))
+    starts = list(np.flatnonzero(edges == 1) + 1)
+    stops = list(np.flatnonzero(edges == -1) + 1)
+    if active[0]:
+        raise MeasureError("isig starts inside a pulse")
+    if active[-1]:
+        stops.append(active.size)
+
+    pulses = []
+    for first, stop in zip(starts, stops):
+        region = slice(first, stop)
+        half = deviation[region].max() / 2
+        above = np.flatnonzero(deviation[region] > half) + first
+        begin, end = above[0], above[-1]
+        rise = _crossing(time, deviation, begin - 1, begin, half)
+        fall = _crossing(time, deviation, end, end + 1, half) if end + 1 < time.size else time[end]
+        pulses.append((time[first - 1], rise, fall))
+    return pulses
+
+
+def _crossing(time, values, left, right, level):
+    fraction = (level - values[left]) / (values[right] - values[left])
+    return time[left] + fraction * (time[right] - time[left])
+
+
+def measure_pulse(time, voltage, current, high_gain, vdd):
+    results = []
+    for quiet_end, rise, fall in find_pulses(time, current):
+        length = 0.3 * (fall - rise)
+        middle = (rise + fall) / 2
+        late_v = window_mean(time, voltage, fall - length, fall, "pulse window")
+        late_i = window_mean(time, current, fall - length, fall, "pulse window")
+        early_v = window_mean(time, voltage, quiet_end - length, quiet_end, "pre-pulse window")
+        early_i = window_mean(time, current, quiet_end - length, quiet_end, "pre-pulse window")
+        transimpedance = (late_v - early_v) / (late_i - early_i)
+        high = float(np.interp(middle, time, high_gain)) > vdd / 2
+        expected = HIGH_GAIN_OHM if high else LOW_GAIN_OHM
+        error = 20 * math.log10(abs(transimpedance) / expected)
+        progress(f"pulse at {rise * 1e6:.4g} us: {transimpedance:.6g} Ohm, "
+                 f"{error:+.3f} dB against {expected:.0f} Ohm")
+        results.append((high, transimpedance, error))
+
+    # Reject mixed output polarity
+    signs = {transimpedance > 0 for _, transimpedance, _ in results}
+    if len(signs) > 1:
+        raise MeasureError("pulses of both output polarities")
+
+    figures = {"error_db": max(abs(error) for _, _, error in results)}
+    for high, name in ((False, "zt10k_dbohm"), (True, "zt100k_dbohm")):
+        levels = [20 * math.log10(abs(z)) for is_high, z, _ in results if is_high == high]
+        if not levels:
+            raise MeasureError(f"no pulse in the {'100' if high else '10'} kOhm range")
+        figures[name] = float(np.mean(levels))
+    return figures
+
+
+# Loop gain
+
+def loop_gain(driving, loaded, current, path="loop data"):
+    # Allow for the printed precision of large node voltages
+    injected = driving - loaded
+    tolerance = 1e-4 + 1e-7 * np.maximum(np.abs(driving), np.abs(loaded))
+    if np.any(np.abs(injected - 1) > tolerance):
+        raise MeasureError(
+            f"{path}: v(a) - v(b) is not the probe's 1 V "
+            "(check the column order and vloop's ac value)")
+    numerator = current * injected - loaded
+    denominator = (current + 2) * loaded - (1 + current) * driving
+    if np.any(denominator == 0):
+        raise MeasureError(f"{path}: loop gain is infinite at some frequency")
+    return numerator / denominator
+
+
+def measure_loop(frequency, gain, path="loop data"):
+    level = magnitude_db(gain, path)
+
+    # Unwrap from the principal value at the lowest frequency
+    angle = np.angle(gain)
+    if angle[0] <= -math.pi:
+        angle[0] = math.pi
+    phase = np.degrees(np.unwrap(angle))
+    progress(f"loop: |T| {level[0]:.4g} dB, phase {phase[0]:.4g} deg "
+             f"at {frequency[0]:.4g} Hz")
+
+    # Measure the margin at each unity crossing
+    crossings = []
+    above = level >= 0
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = level[index] / (level[index] - level[index + 1])
+        log_f = math.log10(frequency[index]) + fraction * (
+            math.log10(frequency[index + 1]) - math.log10(frequency[index]))
+        angle_at = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((180 + angle_at, 10 ** log_f))
+        progress(f"loop: unity at {10 ** log_f:.4g} Hz, margin {180 + angle_at:.4g} deg")
+    if not crossings:
+        raise MeasureError(f"{path}: |T| never crosses 1 in the data")
+    margin, crossover = min(crossings)
+    if not -180 < margin <= 180:
+        progress(f"loop: margin {margin:.4g} deg lies outside -180 to 180 deg, "
+                 "check the phase at the lowest frequency")
+    return {"phase_margin_deg": margin, "crossover_hz": crossover, "gain_db": float(level[0])}
+
+
+# Start-up levels and power
+
+def measure_dc(time, current, nodes, vdd, ramp_end):
+    if not ramp_end < time[-1]:
+        raise MeasureError(f"run ends at {time[-1]:.4g} s, before the ramp ends")
+    if "out" not in nodes:
+        raise MeasureError("no v(out) column")
+    tail_start = time[-1] - 0.1 * (time[-1] - time[0])
+
+    # Average supply power and output
+    supply = window_mean(time, current, tail_start, time[-1], "last 10 %")
+    figures = {
+        "power_mw": vdd * abs(supply) * 1e3,
+        "out_v": window_mean(time, nodes["out"], tail_start, time[-1], "last 10 %"),
+    }
+
+    # Find the last node to settle
+    settle = 0.0
+    slowest = None
+    after = time >= ramp_end
+    for node, voltage in nodes.items():
+        final = voltage[-1]
+        deviation = voltage[after] - final
+        times = time[after]
+        outside = np.flatnonzero(np.abs(deviation) > 1e-3)
+        if outside.size == 0:
+            continue
+        last = outside[-1]
+        edge = math.copysign(1e-3, deviation[last])
+        fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+        moment = times[last] + fraction * (times[last + 1] - times[last]) - ramp_end
+        if moment > settle:
+            settle, slowest = moment, node
+    if slowest:
+        progress(f"dc: last node to settle is {slowest}")
+    figures["settle_us"] = settle * 1e6
+
+    # Report every other node's final level
+    for node, voltage in nodes.items():
+        if node != "out":
+            figures[f"{sanitise(node)}_v"] = float(voltage[-1])
+    return figures
+
+
+def sanitise(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def node_columns(table):
+    nodes = {}
+    taken = {}
+    for name in table.names():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if not match:
+            continue
+        node = match.group(1)
+        clean = sanitise(node)
+        if clean in taken:
+            raise MeasureError(f"{table.path}:1: nodes '{taken[clean]}' and '{node}' "
+                               f"both become '{clean}'")
+        taken[clean] = node
+        nodes[node] = table.column(name)
+    return nodes
+
+
+# Command-line kinds
+
+def kind_ac(directory, options):
+    table = read_table(os.path.join(directory, "ac.txt"), "frequency")
+    return measure_ac(table.scale, table.column("v(out)"), table.path)
+
+
+def kind_noise(directory, options):
+    table = read_table(os.path.join(directory, "noise.txt"), "frequency")
+    return measure_noise(table.scale, table.column("inoise_spectrum"), table.path)
+
+
+def kind_step(directory, options):
+    table = read_table(os.path.join(directory, "step.txt"), "time")
+    return measure_step(table.scale, table.column("v(out)"), require(options, "t0"))
+
+
+def kind_sine(directory, options):
+    table = read_table(os.path.join(directory, "sine.txt"), "time")
+    return measure_sine(table.scale, table.column("v(out)"),
+                        require(options, "freq"), options.periods)
+
+
+def kind_pulse(directory, options):
+    table = read_table(os.path.join(directory, "pulse.txt"), "time")
+    return measure_pulse(table.scale, table.column("v(out)"), table.column("isig"),
+                         table.column("v(high_gain)"), require(options, "vdd"))
+
+
+def kind_loop(directory, options):
+    voltages = read_table(os.path.join(directory, "loop_v.txt"), "frequency")
+    currents = read_table(os.path.join(directory, "loop_i.txt"), "frequency")
+    names = voltages.names()
+    if len(names) != 2:
+        raise MeasureError(f"{voltages.path}:1: expected two vectors, v(a) and v(b)")
+    if len(currents.names()) != 1:
+        raise MeasureError(f"{currents.path}:1: expected one vector, i(vloop)")
+    if voltages.scale.size != currents.scale.size or np.any(
+            np.abs(voltages.scale / currents.scale - 1) > 1e-9):
+        raise MeasureError(f"{currents.path}: frequencies differ from {voltages.path}")
+    driving, loaded = (voltages.column(name) + 0j for name in names)
+    current = currents.column(currents.names()[0]) + 0j
+    gain = loop_gain(driving, loaded, current, voltages.path)
+    return measure_loop(voltages.scale, gain, voltages.path)
+
+
+def kind_dc(directory, options):
+    table = read_table(os.path.join(directory, "dc.txt"), "time")
+    return measure_dc(table.scale, table.column("i(vdd)"), node_columns(table),
+                      require(options, "vdd"), require(options, "t_ramp"))
+
+
+KINDS = {
+    "ac": kind_ac,
+    "noise": kind_noise,
+    "step": kind_step,
+    "sine": kind_sine,
+    "pulse": kind_pulse,
+    "loop": kind_loop,
+    "dc": kind_dc,
+}
+
+
+def require(options, name):
+    value = getattr(options, name)
+    if value is None:
+        raise MeasureError(f"option --{name.replace('_', '-')} is required")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure a testbench run.")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--t0", type=float, help="step start (s)")
+    parser.add_argument("--freq", type=float, help="sine frequency (Hz)")
+    parser.add_argument("--periods", type=float, default=20, help="periods fitted")
+    parser.add_argument("--vdd", type=float, help="supply voltage (V, default: $SIGNOFF_VDD)")
+    parser.add_argument("--t-ramp", type=float, help="end of the supply ramp (s)")
+    options = parser.parse_args(argv)
+
+    directory = options.dir or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not directory:
+            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+
+        # Take the corner's supply from the sign-off tool unless given
+        if options.vdd is None and os.environ.get("SIGNOFF_VDD"):
+            try:
+                options.vdd = float(os.environ["SIGNOFF_VDD"])
+            except ValueError:
+                raise MeasureError(
+                    f"SIGNOFF_VDD is not a number: '{os.environ['SIGNOFF_VDD']}'") from None
+        progress(f"{options.kind} in {directory}")
+        figures = KINDS[options.kind](directory, options)
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

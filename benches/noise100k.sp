@@ -1,0 +1,28 @@
+* TIA input-referred noise, 100 kOhm range
+.include cells/tia.spice
+.include benches/photodiode.spice
+.param cpd=0.7p
+
+* Supply, reference and range pin
+vdd vdd 0 {vdd}
+iref vdd iref dc 20u
+rref vdd iref 10meg
+vrange range 0 {vdd}
+rrange range high_gain 1k
+
+* Photodiode and load
+xpd pd in photodiode cpd={cpd}
+isig 0 pd dc 0 ac 1
+xdut vdd 0 in out iref high_gain tia
+cload out 0 0.5p
+
+.control
+op
+echo "vd_v = $&v(xdut.vd)"
+noise v(out) isig dec 50 1meg 50meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+.endc
+.end

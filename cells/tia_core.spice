@@ -1,0 +1,117 @@
+* tia_core core amplifier
+
+.subckt tia_servo vdd vss vd bias_vd bias_bleed dc_gate
+* low-pass vd
+xrlp vd vd_lp vss rppd w=1u l=1925u b=0 $ 500 kOhm, loads vd far less than R1
+xclp vd_lp vss cap_cmim w=20u l=20u $ 0.6 pF, corner near 500 kHz
+
+* derive reference currents
+xpref nref bias_bleed vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ about 3 uA
+xnref nref nref vss vss sg13_lv_nmos w=2u l=2u ng=1
+xptref tref bias_bleed vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 $ about 54 nA
+xntref tref tref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ wide, so the tail below copies a small fraction
+
+* set integrator tail
+xnit tail tref vss vss sg13_lv_nmos w=0.15u l=25u ng=1 $ about 1.5 nA in slow mode
+
+* integrate vd error, output scaled down tenfold
+xnia da vd_lp tail vss sg13_lv_nmos w=2u l=2u ng=1 $ weak inversion at any tail
+xnib db bias_vd tail vss sg13_lv_nmos w=2u l=2u ng=1
+xpda da da vdd vdd sg13_lv_pmos w=10u l=4u ng=2 $ ten units against one at the output
+xpdb db db vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xpoa vint da vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xpob mo db vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+* Long narrow mirror keeps mo near 0.1 V at tens of pA. A short one leaves saturation there and adds offset.
+xnmo mo mo vss vss sg13_lv_nmos w=0.15u l=30u ng=1
+xnmi vint mo vss vss sg13_lv_nmos w=0.15u l=30u ng=1
+
+* hold the integral state
+* cprop / cint sets the proportional gain and cprop with the integrator gm sets the zero.
+* cint returns to the replica gate, so vint powers up at the replica level without a preset switch.
+xcint vint vrep cap_cmim w=141u l=141u $ 30 pF
+xcprop vd_lp vint cap_cmim w=9.5u l=9.5u
+
+* convert vint to current
+xrdeg vdd vi_s vss rppd w=1u l=154u b=0 $ 40 kOhm degeneration flattens the transconductance
+xpvi dc_gate vint vi_s vdd sg13_lv_pmos w=4u l=1u ng=2
+xndump dc_gate nref vss vss sg13_lv_nmos w=2.6u l=2u ng=1 $ 3.8 uA dump keeps xpvi between 4 and 8 uA
+
+* replicate the converter at zero output
+xrdegr vdd vir_s vss rppd w=1u l=154u b=0
+xpvir vrep vrep vir_s vdd sg13_lv_pmos w=4u l=1u ng=2
+xndumpr vrep nref vss vss sg13_lv_nmos w=2.31u l=2u ng=1 $ trimmed so vrep equals vint at idc = 0, typical
+
+* mirror into Mdc
+xndiode dc_gate dc_gate vss vss sg13_lv_nmos w=4u l=16u ng=4 $ four Mdc units, Mdc copies one quarter
+xcgate dc_gate vss cap_cmim w=26u l=26u $ 1 pF, filters converter noise above a few hundred kHz
+.ends tia_servo
+
+.subckt tia_core_amp vdd vss in vd bias_vd bias_bleed high_gain dc_gate ready
+* filter the bleed gate
+xrbf bias_bleed bleed_f vdd rppd w=1u l=192u b=0 $ 50 kOhm
+xcbf bleed_f vdd cap_cmim w=82u l=82u $ 10 pF to vdd, corner near 300 kHz with the Mbl gate
+
+* amplify
+xm1 x in vss vss sg13_lv_nmos w=120u l=0.2u ng=12 $ fixed M1, 24 replica units at 24 I_track
+xm4 vd g4 x vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmbst g4 x vss vss sg13_lv_nmos w={wbst} l={lbst} ng=2
+xmbld g4 bleed_f vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ four M4 units at 26 uA each
+xmbl x bleed_f vdd vdd sg13_lv_pmos w=110u l=1u ng=22 $ 22 P1 units, bleed of 22 I_track
+xr1 vdd vd vdd rppd w=1u l=20.3u b=0 $ 5.3 kOhm carries 2 I_track at 0.55 V drop
+
+* estimate wiring
+xcwx x vss cparasitic c=10f
+xcwd vd vss cparasitic c=10f
+xcwi in vss cparasitic c=10f
+
+* switch Ccomp at 10 kOhm
+.param ccomp_side=19u wbst=10u lbst=0.5u
+xccomp vd ccomp_b cap_cmim w={ccomp_side} l={ccomp_side} $ 2 pF, tune when the loop is closed
+xmsw ccomp_b comp_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 Ohm on, far below Ccomp at crossover
+xpinv comp_pre high_gain vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xninv comp_pre high_gain vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xrinv comp_pre comp_on vss rppd w=1u l=77u b=0 $ 20 kOhm slows the gate edge to a few ns
+xcinv comp_on vss cap_cmim w=10u l=10u
+
+* sink the DC input current
+xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
+xmka in bleed_f vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
+
+* detect start-up
+xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz, so signal swings at vd do not reach the detector
+xcst vd_s vss cap_cmim w=58u l=58u
+xpst tail_s bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
+xpsa sa vd_s tail_s vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV above bias_vd
+xpsb cmp bias_vd tail_s vdd sg13_lv_pmos w=1u l=1u ng=1
+xnsa sa sa vss vss sg13_lv_nmos w=1u l=1u ng=1
+xnsb cmp sa vss vss sg13_lv_nmos w=1u l=1u ng=1
+xpi1 high_n cmp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xni1 high_n cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xpi2 st high_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xni2 st high_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* Hold the detector in start-up while its tail is still off
+* A weak pull-up makes cmp high, so ready stays low until the bias lines are up and vd has come down.
+xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
+
+* detect vd far below bias_vd
+xplt tail_l bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
+xpla cmp_l vd_s tail_l vdd sg13_lv_pmos w=1u l=1u ng=1
+xplb lb bias_vd tail_l vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV below bias_vd
+xnla cmp_l lb vss vss sg13_lv_nmos w=1u l=1u ng=1
+xnlb lb lb vss vss sg13_lv_nmos w=1u l=1u ng=1
+xpcmpl cmp_l vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
+
+* declare ready only with vd inside the window
+* Without the low side, vd passing through the window on its way down would release the follower's start-up short too early.
+xpnor1 nor_mid cmp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xpnor2 ready cmp_l nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xnnor1 ready cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xnnor2 ready cmp_l vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xnoff dc_gate st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+.ends tia_core_amp
+
+.subckt tia_core vdd vss in vd bias_vd bias_bleed high_gain ready
+xservo vdd vss vd bias_vd bias_bleed dc_gate tia_servo
+xamp vdd vss in vd bias_vd bias_bleed high_gain dc_gate ready tia_core_amp
+.ends tia_core

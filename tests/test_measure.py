@@ -1,0 +1,536 @@
+"""Measurement module tests"""
+
+import importlib.util
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+CASES = ROOT / "tests" / "cases" / "measure"
+
+spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+
+def write_table(path, scale_name, scale, columns):
+    names = [scale_name]
+    data = [np.asarray(scale, dtype=float)]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values.astype(float))
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
+        for row in np.column_stack(data):
+            handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments],
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures_of(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def decades(start, stop, per_decade):
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def level_db(response):
+    return 20 * np.log10(np.abs(response))
+
+
+# Reader
+
+def test_reader_pairs_complex_columns(tmp_path):
+    frequency = np.array([1e3, 1e4, 1e5])
+    response = np.array([1 + 2j, 3 - 4j, -5 + 6j])
+    write_table(tmp_path / "ac.txt", "frequency", frequency,
+                {"v(out)": response, "i(vdd)": -response, "v(in)": frequency.real})
+    table = measure.read_table(str(tmp_path / "ac.txt"), "frequency")
+    assert np.allclose(table.column("v(out)"), response)
+    assert np.allclose(table.column("i(vdd)"), -response)
+    assert np.allclose(table.column("v(in)"), frequency)
+    assert np.allclose(table.scale, frequency)
+
+
+@pytest.mark.parametrize("case, name, scale, message", [
+    ("garbled", "ac.txt", "frequency", r"ac.txt:3: not a number"),
+    ("short_row", "ac.txt", "frequency", r"ac.txt:3: 2 fields"),
+    ("nan", "noise.txt", "frequency", r"noise.txt:3: NaN"),
+    ("decreasing", "step.txt", "time", r"step.txt:4: time does not increase"),
+    ("empty", "ac.txt", "frequency", r"ac.txt:1: empty"),
+    ("missing", "ac.txt", "frequency", r"no such file"),
+])
+def test_reader_rejects_bad_files(case, name, scale, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_table(str(CASES / case / name), scale)
+
+
+def test_reader_names_missing_column():
+    table = measure.read_table(str(CASES / "no_column" / "ac.txt"), "frequency")
+    with pytest.raises(measure.MeasureError, match=r"ac.txt:1: no column 'v\(out\)'"):
+        table.column("v(out)")
+
+
+# AC
+
+def test_ac_one_pole():
+    frequency = decades(100, 2e9, 20)
+    zt = 1e4 / (1 + 1j * frequency / 200e6)
+    figures = measure.measure_ac(frequency, zt)
+    f3 = 200e6 * math.sqrt(10 ** 0.3 - 1)
+    assert figures["zt_dbohm"] == pytest.approx(80, abs=0.001)
+    assert figures["bw_mhz"] == pytest.approx(200, rel=0.01)
+    assert figures["bw_mhz"] == pytest.approx(f3 / 1e6, rel=0.002)
+
+    # Roll-off down to f-3dB/4 counts as ripple
+    droop = 10 * math.log10(1 + (f3 / 4 / 200e6) ** 2)
+    assert figures["ripple_db"] == pytest.approx(droop, abs=0.005)
+    assert figures["peak_db"] == pytest.approx(0, abs=0.001)
+
+
+def test_ac_peaking():
+    frequency = decades(100, 2e9, 200)
+    natural = 300e6
+    quality = 1.0
+    s = 1j * frequency / natural
+    zt = 1e5 / (1 + s / quality + s ** 2)
+    peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    figures = measure.measure_ac(frequency, zt)
+    assert figures["zt_dbohm"] == pytest.approx(100, abs=0.001)
+    assert figures["ripple_db"] == pytest.approx(peak, abs=0.005)
+    assert figures["peak_db"] == pytest.approx(peak, abs=0.005)
+
+
+def test_ac_droop():
+    frequency = decades(100, 2e9, 20)
+    s = 1j * frequency
+    zt = 1e4 * (s / 50e3) / (1 + s / 50e3) / (1 + s / 200e6)
+    droop = 20 * math.log10(math.sqrt(5) / 2)
+    figures = measure.measure_ac(frequency, zt)
+    assert figures["ripple_db"] == pytest.approx(droop, abs=0.005)
+
+
+def test_ac_never_falls():
+    frequency = decades(100, 2e9, 20)
+    with pytest.raises(measure.MeasureError, match="never falls 3 dB"):
+        measure.measure_ac(frequency, np.full(frequency.size, 1e4 + 0j))
+
+
+def test_ac_needs_100khz():
+    frequency = decades(1e6, 2e9, 20)
+    with pytest.raises(measure.MeasureError, match="above 100 kHz"):
+        measure.measure_ac(frequency, 1e4 / (1 + 1j * frequency / 200e6))
+
+
+# Noise
+
+def test_noise_flat():
+    frequency = decades(1e5, 1e8, 20)
+    figures = measure.measure_noise(frequency, np.full(frequency.size, 2e-12))
+    assert figures["inoise_pa"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_noise_rising():
+    frequency = decades(0.9e6, 47e6, 100)
+    slope = 1e-12 / 1e6
+    expected = slope * math.sqrt((40e6 ** 3 - 1e6 ** 3) / 3 / 39e6)
+    figures = measure.measure_noise(frequency, slope * frequency)
+    assert figures["inoise_pa"] == pytest.approx(expected * 1e12, rel=1e-3)
+
+
+def test_noise_short_sweep():
+    frequency = decades(1e6, 40e6, 20)[:-1]
+    with pytest.raises(measure.MeasureError, match="sweep past 40 MHz"):
+        measure.measure_noise(frequency, np.full(frequency.size, 2e-12))
+
+
+# Step
+
+def step_time():
+    return np.concatenate((np.arange(0, 20e-9, 0.2e-9), np.arange(20e-9, 90e-9, 0.013e-9)))
+
+
+def second_order(time, t0, damping, natural):
+    elapsed = np.clip(time - t0, 0, None) * 2 * math.pi * natural
+    damped = math.sqrt(1 - damping ** 2)
+    return 1 - np.exp(-damping * elapsed) / damped * np.sin(damped * elapsed + math.acos(damping))
+
+
+@pytest.mark.parametrize("height", [0.2, -0.15])
+def test_step_first_order(height):
+    time = step_time()
+    tau = 2e-9
+    voltage = 0.6 + height * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / tau))
+    figures = measure.measure_step(time, voltage, 20e-9)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["settle_ns"] == pytest.approx(tau * math.log(100) * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("height", [0.2, -0.15])
+def test_step_second_order(height):
+    time = step_time()
+    damping, natural = 0.5, 100e6
+    voltage = 0.6 + height * second_order(time, 20e-9, damping, natural)
+
+    # Find the last exit from the 1 % band on a fine grid
+    fine = np.arange(20e-9, 50e-9, 1e-13)
+    outside = np.abs(second_order(fine, 20e-9, damping, natural) - 1) > 0.01
+    settle = (fine[np.flatnonzero(outside)[-1]] - 20e-9) * 1e9
+    overshoot = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+    figures = measure.measure_step(time, voltage, 20e-9)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(settle, abs=0.02)
+
+
+def test_step_wrong_start_is_seen():
+    time = step_time()
+    voltage = 0.6 + 0.2 * second_order(time, 20e-9, 0.5, 100e6)
+    right = measure.measure_step(time, voltage, 20e-9)
+    wrong = measure.measure_step(time, voltage, 25e-9)
+    assert abs(wrong["settle_ns"] - right["settle_ns"]) > 4
+
+
+def test_step_too_small():
+    time = step_time()
+    voltage = 0.6 + 0.5e-3 * (time > 20e-9)
+    with pytest.raises(measure.MeasureError, match="smaller than 1 mV"):
+        measure.measure_step(time, voltage, 20e-9)
+
+
+# Sine
+
+def sine_time(frequency, periods):
+    generator = np.random.default_rng(1)
+    steps = generator.uniform(0.3, 1.0, int(periods * 150)) / (100 * frequency)
+    return np.cumsum(steps)
+
+
+def test_sine_pure():
+    frequency = 37.5e6
+    time = sine_time(frequency, 30)
+    voltage = 0.6 + 0.15 * np.sin(2 * math.pi * frequency * time + 0.4)
+    figures = measure.measure_sine(time, voltage, frequency, 20)
+    assert figures["error_pct"] < 0.01
+    assert figures["vpp"] == pytest.approx(0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("harmonic", [3e-3, -1.5e-3])
+def test_sine_third_harmonic(harmonic):
+    frequency = 10e6
+    time = sine_time(frequency, 30)
+    phase = 2 * math.pi * frequency * time
+    voltage = 0.5 + 0.15 * np.sin(phase) + harmonic * np.sin(3 * phase)
+    figures = measure.measure_sine(time, voltage, frequency, 20)
+    assert figures["error_pct"] == pytest.approx(abs(harmonic) / 0.3 * 100, abs=0.01)
+    assert figures["vpp"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_sine_short_run():
+    frequency = 10e6
+    time = sine_time(frequency, 10)
+    with pytest.raises(measure.MeasureError, match="shorter than 20 periods"):
+        measure.measure_sine(time, np.sin(2 * math.pi * frequency * time), frequency, 20)
+
+
+# Pulse
+
+def pulse_run(errors_low, errors_high, polarity=1):
+    step = 0.2e-9
+    time = np.arange(0, 6e-6, step)
+    dark = 20e-9
+    current = np.full(time.size, dark)
+    voltage = np.where(time < 2.5e-6, 0.6, 0.55)
+    high_gain = np.interp(time, [0, 2.5e-6, 2.501e-6, 1], [0, 0, 1.2, 1.2])
+
+    # Add each pulse with its own transimpedance and a 5 ns lag
+    starts = [0.5e-6, 1.5e-6, 3.5e-6, 4.5e-6]
+    nominal = [1e4, 1e4, 1e5, 1e5]
+    heights = [10e-6, 10e-6, 1e-6, 1e-6]
+    for start, expected, height, error in zip(starts, nominal, heights,
+                                              list(errors_low) + list(errors_high)):
+        shape = np.interp(time, [start, start + 1e-9, start + 301e-9, start + 302e-9],
+                          [0, height, height, 0], left=0, right=0)
+        lagged = np.empty_like(shape)
+        state = 0.0
+        for index, value in enumerate(shape):
+            state += step / 5e-9 * (value - state)
+            lagged[index] = state
+        current += shape
+        voltage = voltage + polarity * expected * 10 ** (error / 20) * lagged
+    return time, voltage, current, high_gain
+
+
+@pytest.mark.parametrize("errors_low, errors_high, worst", [
+    ((0.3, -0.8), (0.1, -0.2), 0.8),
+    ((-0.8, 0.3), (-0.2, 0.1), 0.8),
+    ((0.1, -0.2), (0.3, -0.6), 0.6),
+    ((-0.2, 0.1), (-0.6, 0.3), 0.6),
+])
+def test_pulse_worst_error(errors_low, errors_high, worst):
+    figures = measure.measure_pulse(*pulse_run(errors_low, errors_high), vdd=1.2)
+    assert figures["error_db"] == pytest.approx(worst, abs=0.02)
+    assert figures["zt10k_dbohm"] == pytest.approx(80 + np.mean(errors_low), abs=0.02)
+    assert figures["zt100k_dbohm"] == pytest.approx(100 + np.mean(errors_high), abs=0.02)
+
+
+def test_pulse_inverting_output():
+    figures = measure.measure_pulse(*pulse_run((0.5, 0), (0, -0.1), polarity=-1), vdd=1.2)
+    assert figures["error_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_pulse_needs_both_ranges():
+    time, voltage, current, high_gain = pulse_run((0, 0), (0, 0))
+    with pytest.raises(measure.MeasureError, match="no pulse in the 100 kOhm range"):
+        measure.measure_pulse(time, voltage, current, np.zeros(time.size), vdd=1.2)
+
+
+# Loop
+
+def crossing_margins(low, high):
+    frequency = decades(1e2, 1e9, 50)
+    x = np.log10(frequency)
+    level = -(x - 3) * (x - 5) * (x - 7)
+    phase = low + (high - low) * (x - 3) / 4
+    return frequency, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+def test_loop_one_pole():
+    frequency = decades(1, 1e10, 50)
+    gain = 100 / (1 + 1j * frequency / 1e6)
+    figures = measure.measure_loop(frequency, gain)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(9999))), abs=0.05)
+    assert figures["crossover_hz"] == pytest.approx(1e6 * math.sqrt(9999), rel=0.005)
+    assert figures["gain_db"] == pytest.approx(40, abs=0.001)
+
+
+def test_loop_three_poles():
+    frequency = decades(1, 1e10, 50)
+    gain = 1000 / (1 + 1j * frequency / 1e6) ** 3
+    x = math.sqrt(1000 ** (2 / 3) - 1)
+    figures = measure.measure_loop(frequency, gain)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.2)
+    assert figures["phase_margin_deg"] < 0
+
+
+def test_loop_integrators():
+    frequency = decades(1, 1e10, 50)
+    integrator = 1e6 / (1j * frequency)
+    figures = measure.measure_loop(frequency, integrator)
+    assert figures["phase_margin_deg"] == pytest.approx(90, abs=0.01)
+    assert figures["crossover_hz"] == pytest.approx(1e6, rel=0.001)
+
+    # Double integrator with a lead zero, as in a DC servo
+    servo = (1e4 / (1j * frequency)) ** 2 * (1 + 1j * frequency / 3e3)
+    figures = measure.measure_loop(frequency, servo)
+    crossover = figures["crossover_hz"]
+    assert abs(servo[0]) > 1e6
+    assert figures["phase_margin_deg"] == pytest.approx(
+        math.degrees(math.atan(crossover / 3e3)), abs=0.2)
+    assert 20e3 < crossover < 60e3
+
+
+@pytest.mark.parametrize("low, high, worst, where", [
+    (-150, -120, 30, 1e3),
+    (-120, -150, 30, 1e7),
+])
+def test_loop_worst_crossing(low, high, worst, where):
+    frequency, gain = crossing_margins(low, high)
+    figures = measure.measure_loop(frequency, gain)
+    assert figures["phase_margin_deg"] == pytest.approx(worst, abs=0.05)
+    assert figures["crossover_hz"] == pytest.approx(where, rel=0.01)
+
+
+def test_loop_no_crossing():
+    frequency = decades(1, 1e10, 20)
+    with pytest.raises(measure.MeasureError, match="never crosses 1"):
+        measure.measure_loop(frequency, 0.5 / (1 + 1j * frequency / 1e6))
+
+
+def test_loop_formula_and_probe_check():
+    # Check the combination on a loaded loop where neither injection alone is exact
+    response = 50 / (1 + 1j * decades(1, 1e9, 10) / 1e5)
+    ratio = 9.0
+    loaded = -1 / (1 + response + 1 / ratio)
+    driving = loaded + 1
+    current = -(response + 1) * ratio / (1 + (response + 1) * ratio)
+    expected = response * ratio / (1 + ratio)
+    assert np.allclose(measure.loop_gain(driving, loaded, current), expected, rtol=1e-9)
+    with pytest.raises(measure.MeasureError, match="column order"):
+        measure.loop_gain(loaded, driving, current)
+
+
+LOOP_DECK = """* ideal loop for the probe check
+{stages}
+ebuffer e 0 n{count} 0 1
+rout e a 100
+rload b 0 900
+vloop a b dc 0 ac 1
+iloop 0 b dc 0 ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1k 10g
+wrdata loop_v.txt v(a) v(b)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 50 1k 10g
+wrdata loop_i.txt i(vloop)
+.endc
+.end
+"""
+
+
+def run_loop_deck(folder, count, stage_gain):
+    # Invert in each stage so that an odd count closes a negative-feedback loop
+    lines = []
+    for index in range(1, count + 1):
+        source = "b" if index == 1 else f"n{index - 1}"
+        lines += [f"g{index} n{index} 0 {source} 0 {stage_gain / 1e3}",
+                  f"r{index} n{index} 0 1k",
+                  f"c{index} n{index} 0 100p"]
+    deck = LOOP_DECK.format(stages="\n".join(lines), count=count)
+    (folder / "loop.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    pole = 1 / (2 * math.pi * 1e3 * 100e-12)
+    return pole, stage_gain ** count * 0.9
+
+
+def test_loop_ngspice_one_pole(tmp_path):
+    pole, dc_gain = run_loop_deck(tmp_path, 1, 100 / 0.9)
+    voltages = measure.read_table(str(tmp_path / "loop_v.txt"), "frequency")
+    currents = measure.read_table(str(tmp_path / "loop_i.txt"), "frequency")
+    frequency = voltages.scale
+    gain = measure.loop_gain(voltages.column("v(a)"), voltages.column("v(b)"),
+                             currents.column("i(vloop)"))
+    assert np.allclose(gain, dc_gain / (1 + 1j * frequency / pole), rtol=1e-5)
+
+    result = run_cli("loop", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    crossing = math.sqrt(dc_gain ** 2 - 1)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - math.degrees(math.atan(crossing)), abs=0.05)
+    assert figures["phase_margin_deg"] == pytest.approx(90, abs=1)
+    assert figures["crossover_hz"] == pytest.approx(pole * crossing, rel=0.005)
+    assert figures["gain_db"] == pytest.approx(40, abs=0.01)
+
+
+def test_loop_ngspice_three_poles(tmp_path):
+    pole, dc_gain = run_loop_deck(tmp_path, 3, 5)
+    voltages = measure.read_table(str(tmp_path / "loop_v.txt"), "frequency")
+    currents = measure.read_table(str(tmp_path / "loop_i.txt"), "frequency")
+    gain = measure.loop_gain(voltages.column("v(a)"), voltages.column("v(b)"),
+                             currents.column("i(vloop)"))
+    assert np.allclose(gain, dc_gain / (1 + 1j * voltages.scale / pole) ** 3, rtol=1e-5)
+
+    figures = measure.kind_loop(str(tmp_path), None)
+    crossing = math.sqrt(dc_gain ** (2 / 3) - 1)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(crossing)), abs=0.2)
+    assert figures["phase_margin_deg"] < -45
+    assert figures["crossover_hz"] == pytest.approx(pole * crossing, rel=0.005)
+
+
+# DC
+
+def dc_run(order):
+    time = np.arange(0, 20e-6 + 1e-12, 10e-9)
+    after = np.clip(time - 1e-6, 0, None)
+    ramp = np.clip(time / 1e-6, 0, 1)
+    current = -2e-3 * ramp * (1 + 0.05 * np.sin(2 * math.pi * time / 1e-6))
+    nodes = {
+        "v(out)": ramp * (0.7 + 0.02 * np.exp(-after / 0.5e-6)),
+        "v(xdut.vd)": ramp * (0.6 + 0.05 * np.exp(-after / 1e-6)),
+        "v(xdut.xcore.n1)": ramp * (0.3 - 0.1 * np.exp(-after / 0.4e-6)),
+    }
+    columns = {"i(vdd)": current}
+    for name in order:
+        columns[name] = nodes[name]
+    return time, columns
+
+
+@pytest.mark.parametrize("order", [
+    ["v(out)", "v(xdut.vd)", "v(xdut.xcore.n1)"],
+    ["v(xdut.xcore.n1)", "v(xdut.vd)", "v(out)"],
+])
+def test_dc_power_and_settling(tmp_path, order, monkeypatch):
+    time, columns = dc_run(order)
+    write_table(tmp_path / "dc.txt", "time", time, columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["out_v"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.005)
+    assert figures["xdut_vd_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["xdut_xcore_n1_v"] == pytest.approx(0.3, abs=1e-6)
+    assert "out_v" in figures and len(figures) == 5
+
+
+def test_dc_needs_supply(tmp_path, monkeypatch):
+    time, columns = dc_run(["v(out)"])
+    write_table(tmp_path / "dc.txt", "time", time, columns)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6")
+    assert result.returncode != 0
+    assert "--vdd" in result.stderr
+
+
+# Command line
+
+def test_cli_prints_figures(tmp_path):
+    frequency = decades(100, 2e9, 20)
+    write_table(tmp_path / "ac.txt", "frequency", frequency,
+                {"v(out)": 1e4 / (1 + 1j * frequency / 200e6)})
+    result = run_cli("ac", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert set(figures) == {"zt_dbohm", "bw_mhz", "ripple_db", "peak_db"}
+    assert figures["zt_dbohm"] == pytest.approx(80, abs=0.001)
+
+
+@pytest.mark.parametrize("kind, folder, message", [
+    ("ac", "missing", "no such file"),
+    ("ac", "garbled", "not a number"),
+    ("ac", "short_row", "fields"),
+    ("ac", "no_column", "no column 'v(out)'"),
+    ("ac", "empty", "empty"),
+    ("noise", "nan", "NaN"),
+    ("step", "decreasing", "does not increase"),
+])
+def test_cli_fails_on_bad_input(kind, folder, message):
+    result = run_cli(kind, "--dir", str(CASES / folder), "--t0", "1e-9")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_cli_needs_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    result = run_cli("ac")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
