@@ -3,20 +3,24 @@ PYTHON ?= python3
 BENCH ?= pulse
 CORNER ?= typical
 
-.PHONY: all setup tables sim main test signoff ci clean
+.PHONY: all setup tables sim main test signoff check clean
 
 all: tables
 
+# install the Python packages the benches and tests use
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# build the gm/ID tables into build/gmid
 tables:
 	$(PYTHON) tools/gmid.py
 
+# run one bench at one corner while designing
 sim:
 	signoff sim signoff/tia.toml $(BENCH) --corner $(CORNER)
 
-main:
+# run the pulse bench at typical, printing both transimpedances
+main: setup
 	signoff sim signoff/tia.toml pulse --corner typical
 
 test:
@@ -25,7 +29,8 @@ test:
 signoff:
 	signoff run signoff/tia.toml
 
-ci: tables test signoff
+# the project's test command
+check: setup tables test signoff
 
 clean:
 	rm -rf build

@@ -301,6 +301,7 @@ def measure_step(time, voltage, t0):
 # Linearity from a fitted sine
 
 FULL_SCALE_V = 0.3
+AMPLITUDE_TOLERANCE = 0.2
 
 
 def measure_sine(time, voltage, frequency, periods=20):
@@ -323,9 +324,16 @@ def measure_sine(time, voltage, frequency, periods=20):
     coefficients, *_ = np.linalg.lstsq(basis * root, voltage[window] * root[:, 0], rcond=None)
     offset, sine, cosine = coefficients
     residual = float(np.max(np.abs(voltage[window] - basis @ coefficients)))
+    peak_to_peak = 2 * math.hypot(sine, cosine)
+
+    # Judge linearity only at the full-scale output it is defined for
+    if abs(peak_to_peak / FULL_SCALE_V - 1) > AMPLITUDE_TOLERANCE:
+        raise MeasureError(
+            f"fitted output is {peak_to_peak:.4g} Vpp, not within "
+            f"{AMPLITUDE_TOLERANCE:.0%} of the {FULL_SCALE_V:g} Vpp the figure is defined at")
     return {
         "error_pct": residual / FULL_SCALE_V * 100,
-        "vpp": 2 * math.hypot(sine, cosine),
+        "vpp": peak_to_peak,
     }
 
 
@@ -441,9 +449,11 @@ def measure_loop(frequency, gain, path="loop data"):
     if not crossings:
         raise MeasureError(f"{path}: |T| never crosses 1 in the data")
     margin, crossover = min(crossings)
+    # Refuse a margin that no loop can have, rather than pass it
     if not -180 < margin <= 180:
-        progress(f"loop: margin {margin:.4g} deg lies outside -180 to 180 deg, "
-                 "check the phase at the lowest frequency")
+        raise MeasureError(
+            f"{path}: margin {margin:.4g} deg lies outside -180 to 180 deg; "
+            "the phase at the lowest frequency is not that of a working loop")
     return {"phase_margin_deg": margin, "crossover_hz": crossover, "gain_db": float(level[0])}
 
 

@@ -13,9 +13,10 @@ xbuffer_diode bias_buffer bias_buffer vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ P1 u
 xsource_cascode_sink bias_source_cascode iref vss vss sg13_lv_nmos w=4u l=2u ng=1 $ same as the reference diode
 xsource_cascode_diode bias_source_cascode bias_source_cascode source_drain vdd sg13_lv_pmos w=27u l=0.5u ng=3 $ follower cascode unit at 20 uA
 xsource_drain_drop vdd source_drain vss rppd w=1u l=57u b=0 $ 15 kOhm, 0.3 V for the source's drain
-xsource_cascode_cap bias_source_cascode vdd cap_cmim w=20u l=20u
+xsource_cascode_cap bias_source_cascode vdd cap_cmim w=20u l=20u $ 0.6 pF local decoupling
 
-* Set the core cascode level
+* Set the replica cascode level
+* The core regulates its own cascode, so this level only biases the replicas below.
 xcore_feed replica_cascode bias_source vdd vdd sg13_lv_pmos w=44u l=2u ng=4 $ follower source unit, 20 uA
 xcore_diode replica_cascode replica_cascode core_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M4 unit
 xcore_drain_drop core_drain vss vss rppd w=1u l=52u b=0 $ 13.5 kOhm, M1 drain level at 20 uA

@@ -1,12 +1,12 @@
 * Output buffer
 .subckt tia_buffer vdd vss vo out bias_buffer
 
-* PMOS follower in its own well, weak inversion for a low |Vgs|
-xmb vss vo out out sg13_lv_pmos w=160u l=0.13u ng=16
+* follow vo in its own well
+xmb vss vo out out sg13_lv_pmos w=160u l=0.13u ng=16 $ weak inversion at 0.2 mA, |Vgs| near 0.43 V, pole far above 1 GHz with 0.5 pF
 
-* Current source, ten P1 units at 20 uA
-xmbs out bias_buffer vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+* source the buffer current
+xmbs out bias_buffer vdd vdd sg13_lv_pmos w=50u l=1u ng=10 $ ten P1 units at 20 uA
 
-* Wire load
+* estimate wiring
 xoutw out vss cparasitic c=20f
 .ends tia_buffer

@@ -1,4 +1,4 @@
-* tia_core core amplifier
+* Core amplifier and DC servo
 
 .subckt tia_servo vdd vss vd bias_vd bias_bleed dc_gate
 * low-pass vd
@@ -12,7 +12,7 @@ xptref tref bias_bleed vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 $ about 54 nA
 xntref tref tref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ wide, so the tail below copies a small fraction
 
 * set integrator tail
-xnit tail tref vss vss sg13_lv_nmos w=0.15u l=25u ng=1 $ about 1.5 nA in slow mode
+xnit tail tref vss vss sg13_lv_nmos w=0.15u l=25u ng=1 $ about 1.5 nA, sets the integrator zero
 
 * integrate vd error, output scaled down tenfold
 xnia da vd_lp tail vss sg13_lv_nmos w=2u l=2u ng=1 $ weak inversion at any tail
@@ -29,7 +29,7 @@ xnmi vint mo vss vss sg13_lv_nmos w=0.15u l=30u ng=1
 * cprop / cint sets the proportional gain and cprop with the integrator gm sets the zero.
 * cint returns to the replica gate, so vint powers up at the replica level without a preset switch.
 xcint vint vrep cap_cmim w=141u l=141u $ 30 pF
-xcprop vd_lp vint cap_cmim w=9.5u l=9.5u
+xcprop vd_lp vint cap_cmim w=9.5u l=9.5u $ 0.14 pF, crossover near 4 kHz at 1 nA and 8 kHz at 1 uA
 
 * convert vint to current
 xrdeg vdd vi_s vss rppd w=1u l=154u b=0 $ 40 kOhm degeneration flattens the transconductance
@@ -53,9 +53,13 @@ xcbf bleed_f vdd cap_cmim w=82u l=82u $ 10 pF to vdd, corner near 300 kHz with t
 
 * amplify
 xm1 x in vss vss sg13_lv_nmos w=120u l=0.2u ng=12 $ fixed M1, 24 replica units at 24 I_track
-xm4 vd g4 x vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmbst g4 x vss vss sg13_lv_nmos w={wbst} l={lbst} ng=2
-xmbld g4 bleed_f vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ four M4 units at 26 uA each
+xm4 vd g4 x vss sg13_lv_nmos w=20u l=0.13u ng=4 $ four M4 units at 26 uA each
+
+* regulate the cascode
+* M1 has a gm*ro near 15 at L = 0.2 um, so a plain cascode passed only half of gm1's current and G1 stayed near 35.
+* The booster holds x at its own Vgs, about 0.27 V, which keeps M1 saturated and lifts G1 to about 75.
+xmbst g4 x vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion at 10 uA for a low Vgs at x
+xmbld g4 bleed_f vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ about 10 uA from the bleed gate
 xmbl x bleed_f vdd vdd sg13_lv_pmos w=110u l=1u ng=22 $ 22 P1 units, bleed of 22 I_track
 xr1 vdd vd vdd rppd w=1u l=20.3u b=0 $ 5.3 kOhm carries 2 I_track at 0.55 V drop
 
@@ -65,8 +69,7 @@ xcwd vd vss cparasitic c=10f
 xcwi in vss cparasitic c=10f
 
 * switch Ccomp at 10 kOhm
-.param ccomp_side=19u wbst=10u lbst=0.5u
-xccomp vd ccomp_b cap_cmim w={ccomp_side} l={ccomp_side} $ 2 pF, tune when the loop is closed
+xccomp vd ccomp_b cap_cmim w=19u l=19u $ 0.54 pF, 10 kOhm loop crossover near 115 MHz with 62 deg
 xmsw ccomp_b comp_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 Ohm on, far below Ccomp at crossover
 xpinv comp_pre high_gain vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xninv comp_pre high_gain vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
@@ -77,8 +80,8 @@ xcinv comp_on vss cap_cmim w=10u l=10u
 xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
 xmka in bleed_f vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
 
-* detect start-up
-xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz, so signal swings at vd do not reach the detector
+* detect vd above the window
+xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz keeps signal swings away from the detector
 xcst vd_s vss cap_cmim w=58u l=58u
 xpst tail_s bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
 xpsa sa vd_s tail_s vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV above bias_vd
@@ -89,9 +92,8 @@ xpi1 high_n cmp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xni1 high_n cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xpi2 st high_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xni2 st high_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-* Hold the detector in start-up while its tail is still off
-* A weak pull-up makes cmp high, so ready stays low until the bias lines are up and vd has come down.
-xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
+* A weak pull-up makes cmp high while the tail is still off, so ready stays low until the bias lines are up.
+xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ about 0.2 uA against the 1.5 uA tail
 
 * detect vd far below bias_vd
 xplt tail_l bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
@@ -99,7 +101,7 @@ xpla cmp_l vd_s tail_l vdd sg13_lv_pmos w=1u l=1u ng=1
 xplb lb bias_vd tail_l vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV below bias_vd
 xnla cmp_l lb vss vss sg13_lv_nmos w=1u l=1u ng=1
 xnlb lb lb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xpcmpl cmp_l vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
+xpcmpl cmp_l vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ same default for the low side
 
 * declare ready only with vd inside the window
 * Without the low side, vd passing through the window on its way down would release the follower's start-up short too early.
@@ -107,6 +109,8 @@ xpnor1 nor_mid cmp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xpnor2 ready cmp_l nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xnnor1 ready cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xnnor2 ready cmp_l vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* hold Mdc off while vd sits above the window, so the keep-alive source lifts in
 xnoff dc_gate st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 .ends tia_core_amp

@@ -246,6 +246,15 @@ def test_sine_third_harmonic(harmonic):
     assert figures["vpp"] == pytest.approx(0.3, rel=1e-3)
 
 
+@pytest.mark.parametrize("amplitude", [0.05, 0.25])
+def test_sine_wrong_amplitude(amplitude):
+    frequency = 10e6
+    time = sine_time(frequency, 30)
+    voltage = 0.5 + amplitude * np.sin(2 * math.pi * frequency * time)
+    with pytest.raises(measure.MeasureError, match="Vpp"):
+        measure.measure_sine(time, voltage, frequency, 20)
+
+
 def test_sine_short_run():
     frequency = 10e6
     time = sine_time(frequency, 10)
@@ -359,6 +368,14 @@ def test_loop_worst_crossing(low, high, worst, where):
     figures = measure.measure_loop(frequency, gain)
     assert figures["phase_margin_deg"] == pytest.approx(worst, abs=0.05)
     assert figures["crossover_hz"] == pytest.approx(where, rel=0.01)
+
+
+def test_loop_impossible_margin():
+    # A loop that starts beyond -180 deg and wraps gives a margin above 180 deg
+    frequency = decades(1, 1e10, 50)
+    gain = -100 / (1 + 1j * frequency / 1e6) * np.exp(-1j * 0.3)
+    with pytest.raises(measure.MeasureError, match="outside -180 to 180"):
+        measure.measure_loop(frequency, gain)
 
 
 def test_loop_no_crossing():

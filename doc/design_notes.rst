@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, its cause and the fix. Figures come from the schematic at typical (tt, 1.2 V, 27 C) unless a note names another corner. Runs named "harness" were plain ngspice decks outside the project that instantiate the same cells; runs named "signoff" used ``signoff sim`` or ``signoff run`` on ``signoff/tia.toml``.
+
+Idle-node keepers conducted signal
+----------------------------------
+
+The first feedback bank held each idle capacitor node with a long diode-connected PMOS from vdd. In the active path that node sits near 0.55 V, so the diode carried several uA and its conductance, times the large capacitor-node swing, added a current that grows as 1/f. The 10 kOhm transimpedance read 94 dBOhm at 100 kHz (harness). The keepers were removed from ``tia_feedback``. Each follower path now has its own keep-alive source of about 3 nA in ``tia_follower``.
+
+Keep-alive current made the idle follower work
+----------------------------------------------
+
+With about 1 uA of keep-alive current, the idle follower had enough gm to drive its own C1 from vg below about 100 kHz and returned that current into vo, which again raised the low-frequency gain. The keep-alive source was cut to a few nA (W/L of 0.15/60).
+
+Follower current source too soft
+--------------------------------
+
+Built from P1 units (w=5u l=1u at 20 uA), M5 had only 0.24 V of Vds at 0.27 V Vdsat, so the cascoded source reached about 100 kOhm. Its conductance times the capacitor-node swing put a rising term below 100 kHz into the 10 kOhm range. M5 now runs at 0.45 uA/um with L = 2 um, and M5C at L = 0.5 um with a 0.3 V drop for M5. ``bias_source`` and ``bias_source_cascode`` are generated at these densities in ``tia_bias``, so their meaning differs from the P1 contract of the plan.
+
+Core gain half of the plan
+--------------------------
+
+M1 at L = 0.2 um has a gm*ro near 15 at 1.3 mA, and the plain cascode M4 at 0.1 mA passed only about half of gm1's current. G1 measured 34 instead of 70, which held the 100 kOhm bandwidth near 22 MHz (harness). Longer M1 or M4, more M4 units and a higher drain level for M1 each gained less than 15 %. The cascode is now regulated by a booster (Mbst with a 10 uA load), which holds the M1 drain at the booster's Vgs (0.27 V at typical) and lifts G1 to 75. The core therefore no longer needs ``bias_cascode``, and the port was removed from ``tia_core`` and ``tia_bias``. The level stays inside ``tia_bias`` for its replica branches.
+
+Resistive load on vd bent the in-band response
+----------------------------------------------
+
+The servo low-pass (100 kOhm, 3 pF) and the start-up detector filter (50 kOhm, 5 pF) loaded vd above 500 kHz, so G1 fell by about 15 % between 0.5 and 5 MHz and the 10 kOhm transimpedance dipped by 1.3 dB. Both series resistors are now 500 kOhm of rppd.
+
+Cascode gate line coupled the capacitor-node swing
+--------------------------------------------------
+
+Cgd of the wide follower cascodes injects the capacitor-node swing into ``bias_source_cascode``. With only the bias diode behind it, that line moved above 1 MHz and the 10 kOhm response dipped by about 1 dB between 3 and 30 MHz, which also gave the step a slow tail. A 20 pF decoupling capacitor at the follower reduces the dip to about 0.4 dB. An ideal current source in place of M5 and M5C removes it (harness), so the rest of the dip is still in the cascoded source.
+
+Start-up detector latched on power-up
+-------------------------------------
+
+The detector's hysteresis device sank more current than the comparator tail could supply, and the tail is off until the bias lines are up. The detector declared the core ready during the supply ramp and never tripped again, so the follower's start-up short was released at once. ``vd`` later crossed from 1.2 V down to 0.04 V and back, and CC left vg 0.48 V high, which the pseudo-resistor could not restore within milliseconds (signoff ``dc`` at typical). The hysteresis device was removed, and weak pull-ups now hold both comparator outputs in the not-ready state until the tail current flows.
+
+Start-up released while vd fell through the window
+--------------------------------------------------
+
+A detector on the high side alone reported ready while vd fell through the window on its way down. The release now needs both a high-side and a low-side comparator to agree (a NOR of both), so ready means vd is within about 75 mV of ``bias_vd``.
+
+Bang-bang start-up oscillated
+-----------------------------
+
+The 1.5 uA start-up current into ``in``, switched by the detector, and the servo's fast mode formed a relaxation oscillator once the follower gate was shorted, because with the main loop open a step of 1.5 uA moves ``in`` by about 1 V/us and vd by G1 times that. Both the start-up current and the fast mode were removed. The 21 nA keep-alive source lifts ``in`` while the detector holds Mdc off, and the servo then settles vd in its normal mode. At typical the core is ready about 60 us after the ramp, and vd is within 20 mV of its target at 150 us (harness).
+
+Servo phase margin fell with the new core gain
+----------------------------------------------
+
+With G1 doubled, the servo's crossover at 1 nA moved into the region where the CC and M22 corner changes the plant, and the phase margin fell to -47 deg (signoff ``servo`` at typical). CC was raised from 4 pF to 12 pF, which moves that corner to about 0.3 kHz, and cprop was reduced to 0.14 pF. The margin is now 56 deg at 1 nA and 82 deg at 1 uA.
+
+Step bench drove vsa out of its window
+--------------------------------------
+
+With C2a at 0.15 pF a 0.5 uA step ramps vsa at 3.3 V/us, so vsa left its window within 60 ns. The step is now 0.25 uA. Because 1 % of that step is 25 uV, the step deck tightens the tolerances (reltol 1e-6) for its own run.
+
+Transient decks ran with sub-ns steps from time zero
+----------------------------------------------------
+
+``tran`` takes its print step as the largest internal step unless a maximum is given, so a 0.1 ns print step forced 1.5 million steps over the 150 us power-up. Each transient deck now gives a 10 ns maximum step and, where the measurement needs resolution, a grid source whose edges are breakpoints only in the measured window. The ``pulse`` bench runs in about 1 minute at typical.
+
+Pulses accumulated charge on the capacitor nodes
+------------------------------------------------
+
+Pulses of 9 fC every 3 us moved vsa by 60 mV each, and the servo restores the node only over tens of us, so the third pulse saw a shifted operating point and read 1.1 dB low (harness). The pulses now carry at most 10 fC, which moves each capacitor node by less than 50 mV, and are 20 us apart.
+
+Sine figure passed a dead amplifier
+-----------------------------------
+
+At slow_cold the servo loses vd and the output sine is only a few mV, yet its residual over 0.3 V read as 0.02 % and passed the linearity row (signoff run). The measurement now refuses a fit whose amplitude is more than 20 % away from 0.3 Vpp. In the same run a loop whose phase starts beyond -180 deg gave a margin of 426 deg, which passed the stability row, and such margins are now refused as well.
+
+Open items after three attempts
+-------------------------------
+
+The 10 kOhm settling time is 28 to 30 ns at typical against 20 ns. The attempts were: Ccomp from 0.22 to 1.0 pF (the in-band dip did not move), removal of the resistive vd loads (settling 40 ns unchanged in shape), and the 20 pF cascode gate decoupling (40 ns to 30 ns). The 100 kOhm ripple is 1.25 dB at typical against 1 dB. The attempts were: RSb from 0.6 to 1.0 kOhm (ripple 1.7 to 0.6 dB, but the bandwidth fell from 48 to 36 MHz), a lower servo proportional gain (less droop at 100 kHz, servo margin below 40 deg), and CC raised to 12 pF (ripple 1.09 dB). Both rows stay in ``signoff/pending`` with these figures.

@@ -1,0 +1,98 @@
+# Capacitive-feedback TIA for IHP SG13G2
+
+This IP is a low-noise transimpedance amplifier for the receiver of an optical time-domain reflectometer. It converts the photocurrent of a 0.4 to 1.0 pF photodiode into a voltage for a 0.5 pF ADC input, with two ranges of 10 kOhm and 100 kOhm chosen by a static pin. It runs from one supply of 1.14 to 1.26 V on IHP SG13G2, with sg13_lv MOS devices, rppd resistors and cap_cmim capacitors only. The transimpedance is set by a capacitor ratio and one resistor, so the feedback network adds almost no noise: the first cut reads 0.41 pA/rtHz over 1 to 40 MHz in the 100 kOhm range at typical.
+
+The circuit is the capacitive-feedback TIA with a PMOS-transistor bias for its source follower (A. Romanova, "Design of Transimpedance Amplifiers for Broadband Time-Domain Optical Reflectometer Systems", doctoral dissertation, sections 2.2 to 2.5), carried from 1.8 V to 1.2 V. This is the first cut: every block is transistor level and works at the typical corner. Corners, layout, the model and the datasheet follow.
+
+## Block diagram
+
+```
+                 +-------------- tia_bias (iref 20 uA in) --------------+
+                 | bias_bleed   bias_vd     bias_source(_cascode)  bias_buffer
+                 v              v           v                       v
+ photodiode -> in --+-> tia_core ---- vd --CC--> tia_follower ---- vo ----> tia_buffer --> out (0.5 pF)
+                    |   M1, regulated M4,         M2a (10 kOhm)       R2        PMOS follower
+                    |   bleed, R1, Ccomp,         M2b + RSb (100 kOhm)
+                    |   DC servo, start-up        M22A/M22 gate bias
+                    |                                |vsa  |vsb
+                    +------------ tia_feedback <-----+-----+
+                                  C2a/C1a, C2b/C1b
+```
+
+The loop holds `in` near AC ground, so the photocurrent flows through C2 of the selected path, C1 carries C1/C2 times as much, and both currents return through the follower into R2. The 10 kOhm path is compensated by Ccomp at `vd`. The 100 kOhm path places its capacitors behind RSb, whose pole with C1b is dominant. The range pin only switches the follower sources at `vdd` and Ccomp's switch at `vss`, so no switch sits in a signal path or at the input. A slow servo in the core holds `vd` at `bias_vd` and sinks the DC photocurrent through Mdc.
+
+## Results
+
+Figures come from the schematic (no block is drawn yet), from `signoff run signoff/tia.toml` on the first cut, at the locked corners. "Worst" is the worst value over the corners that the row covers. Rows marked pending stand in `signoff/pending` with their reason.
+
+| Row | Limit | Typical | Worst | Where | Status |
+|---|---|---|---|---|---|
+| zt_10k | 79 to 81 dBOhm | 80.21 | 39.06 | slow_cold | pending |
+| zt_100k | 99 to 101 dBOhm | 100.07 | 70.46 | fast_hot | pending |
+| bw_10k | at least 150 MHz | 172.4 | 120.9 | slow_cold | pending |
+| bw_100k | at least 40 MHz | 42.25 | 35.77 | slow_hot | pending |
+| ripple_10k | at most 1 dB | 0.93 | 81.8 | fast_hot | pending |
+| ripple_100k | at most 1 dB | 1.25 | 80.2 | fast_hot | pending |
+| noise_100k | at most 2.5 pA/rtHz | 0.41 | 92.6 | fast_hot | pending |
+| overshoot_10k | at most 10 % | 11.2 (0.4 pF) | 56.1 (0.4 pF) | fast_hot | pending |
+| settling_10k | at most 20 ns | 29.6 (0.4 pF) | not settled in 60 ns | fast_hot | pending |
+| linearity_10k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | pending |
+| linearity_100k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | pending |
+| power | at most 10 mW | 2.52 | 2.52 | typical | met |
+| function_typical | at most 1 dB | 0.28 | 0.28 | typical | met |
+| function | at most 1 dB | 0.28 | 66.1 | fast_hot | pending |
+| stability_10k | at least 45 deg | 55.7 (0.4 pF) | no crossing | slow_cold | pending |
+| stability_100k | at least 45 deg | 54.9 (0.4 pF) | broken operating point | fast_hot | pending |
+| stability_servo | at least 45 deg | 55.8 (1 nA) | 32.3 | fast_cold, 1 nA | pending |
+| model_noise | at most 1.5 dB | no model yet | | | pending |
+| zt_10k_mismatch | 79 to 81 dBOhm | 80.16 to 80.28 | 80.28 | 16 samples | met |
+| zt_100k_mismatch | 99 to 101 dBOhm | 99.53 to 100.14 | 99.53 | 16 samples | met |
+| bw_10k_stretch | at least 250 MHz | 172.4 | 120.9 | slow_cold | stretch, missed |
+| output_dc_sigma | at most 20 mV | 4.8 mV | 4.8 mV | 16 samples | stretch, met |
+
+The corners miss mainly because the DC servo does not hold `vd` at slow_cold and fast_hot yet, where its pA-level integrator is swamped by leakage or left off its operating point. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's review to its fix and result.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| `in` | input | photodiode anode, photocurrent flows into the pin |
+| `out` | output | transimpedance output, 0.65 V DC at typical, drives 0.5 pF |
+| `iref` | input | 20 uA reference current, sunk by the IP |
+| `high_gain` | input | static 1.2 V CMOS level, high selects 100 kOhm and low 10 kOhm |
+| `vdd`, `vss` | supply | 1.14 to 1.26 V |
+
+Between the blocks, the core passes `ready` to the follower, which keeps the follower's pseudo-resistor shorted until `vd` sits inside its window. The core regulates its own cascode, so there is no `bias_cascode` line. `bias_source` and `bias_source_cascode` are generated at the follower's own current density.
+
+## Getting started
+
+You need these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. It runs every bench at every locked corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in `signoff/pending`. |
+| ngspice 45 with the OSDI models | the simulator behind every bench |
+| IHP SG13G2 under `$PDK_ROOT` | device models (`ihp-sg13g2`) |
+| Python 3 with pip | the measurement module, the gm/ID tables and the tests |
+
+Two commands do all the set-up on a fresh machine. The first runs the main bench, the pulse bench at typical from power-up through a range change, and prints the transimpedance of both ranges (`zt10k_dbohm`, `zt100k_dbohm`). The second is the project's test command, which CI runs.
+
+```
+make main
+make check
+```
+
+`make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold.
+
+A whole `.ci/run` took 8 minutes on an 8-core machine in a fresh clone (CI_DURATION).
+
+## Project layout
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a file, and `tia.spice` that connects them |
+| `benches/` | ngspice decks, the photodiode model and `measure.py` |
+| `tools/` | `gmid.py`, the gm/ID table builder |
+| `signoff/` | `tia.toml`, the locked `tia.limits.toml` and `pending` |
+| `tests/` | pytest for the measurement module, own inputs in `tests/cases/` |
+| `doc/` | design notes and the design review |
