@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the faults below were reported with a failing case each. The table gives the fix as built in the first cut, the bench that covers it and that bench's result. Results come from the schematic in the ``signoff run`` of the first cut (every locked corner), from ``signoff sim`` runs at typical where the table says so, or from harness decks where noted. A result marked open is not met yet and is listed in ``signoff/pending`` where it belongs to a locked row.
+The plan was reviewed before design work began, and the faults below were reported with a failing case each. The table gives the fix as built in the first cut, the bench that covers it and that bench's result. Results come from the schematic, in the ``signoff run`` of the first cut at every locked corner, in ``signoff sim`` runs of ``dc`` and ``dcmax`` at every corner, or in harness decks where noted. A result marked open is not met yet and is listed in ``signoff/pending`` where it belongs to a locked row.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The plan was reviewed before design work began, and the faults below were report
      - Pseudo-resistors held off at power-up take milliseconds to settle at slow_cold.
      - M22 is shorted until the core reports vd inside its window.
      - ``dc`` (``settle_us``)
-     - Typical: not settled within 1 mV at 200 us (195 us, vg 80 mV high while M22 relaxes). Open.
+     - Not settled within 1 mV at 200 us at any corner (open). Typical: ready, vd 9 mV and vg 80 mV above target while M22 relaxes. slow_hot and fast_hot: ready, vd 87 and 264 mV above ``bias_vd``. slow_cold: the servo leaves vd at 0.02 V. fast_cold: vd at 0.93 V, not ready.
    * - R9
      - 40 nA of DC photocurrent moves vd out of its window.
      - A servo drives Mdc through a mirror and holds vd at ``bias_vd``.
      - ``dcmax``, ``servo``
-     - In steady state at typical vd stays within 0.4 mV of its target at 1 uA (``servo`` operating point). From power-up with 1 uA present, ``dcmax`` at typical is not settled at 200 us because the slow integrator cannot build the sink current in time (open).
+     - In steady state at typical vd stays within 0.4 mV of its target at 1 uA (``servo`` operating point). From power-up with 1 uA present, ``dcmax`` leaves ``in`` near 2 V and vd near 0.01 V at 200 us at every corner, because the slow integrator cannot build the sink current in time (open).
    * - R10
      - ``tia_feedback`` had no ``bias_in`` port.
      - No switch and no bias level at the input.
@@ -71,7 +71,7 @@ The plan was reviewed before design work began, and the faults below were report
      - With the servo only able to turn Mdc off, ``in`` rises over 45 us and vg recovers over milliseconds.
      - A window detector holds Mdc off while vd is high and keeps M22 shorted until vd is inside the window.
      - ``dc``, ``pulse``
-     - Typical: ready about 60 us after the ramp, vd within 20 mV at 150 us (harness). Full settling within 1 mV is open, as in R8.
+     - Typical: ready about 60 us after the ramp, vd within 20 mV at 150 us (harness), and the pulse bench works from power-up. The corners do not settle (R8, open).
    * - R13
      - The servo's loop gain follows gm(Mdc) and no setting holds 45 deg over the DC range.
      - Mdc copies a diode fed by a degenerated V-to-I stage, so gm(Mdc) drops out of the loop gain. CC of 12 pF moves the coupling corner to about 0.3 kHz.

@@ -84,7 +84,7 @@ make check
 
 `make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold.
 
-A whole `.ci/run` took 8 minutes on an 8-core machine in a fresh clone (CI_DURATION).
+A whole `.ci/run` took 476 s (8 minutes) on an 8-core machine in a fresh clone, with `signoff run` taking 455 s of it.
 
 ## Project layout
 
