@@ -569,9 +569,16 @@ def kind_loop(directory, options):
 
 
 def kind_dc(directory, options):
-    table = read_table(os.path.join(directory, "dc.txt"), "time")
-    return measure_dc(table.scale, table.column("i(vdd)"), node_columns(table),
-                      require(options, "vdd"), require(options, "t_ramp"))
+    figures = {}
+    for entry in ["dc.txt="] + (options.also or []):
+        name, separator, prefix = entry.partition("=")
+        if not separator or not name:
+            raise MeasureError(f"--also takes FILE=PREFIX, not '{entry}'")
+        table = read_table(os.path.join(directory, name), "time")
+        run = measure_dc(table.scale, table.column("i(vdd)"), node_columns(table),
+                         require(options, "vdd"), require(options, "t_ramp"))
+        figures.update({prefix + key: value for key, value in run.items()})
+    return figures
 
 
 KINDS = {
@@ -601,6 +608,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=float, default=20, help="periods fitted")
     parser.add_argument("--vdd", type=float, help="supply voltage (V, default: $SIGNOFF_VDD)")
     parser.add_argument("--t-ramp", type=float, help="end of the supply ramp (s)")
+    parser.add_argument("--also", action="append", metavar="FILE=PREFIX",
+                        help="dc: another run in the same folder, its figures prefixed")
     options = parser.parse_args(argv)
 
     directory = options.dir or os.environ.get("SIGNOFF_DIR")

@@ -69,7 +69,7 @@ xcwd vd vss cparasitic c=10f
 xcwi in vss cparasitic c=10f
 
 * switch Ccomp at 10 kOhm
-xccomp vd ccomp_b cap_cmim w=19u l=19u $ 0.54 pF, 10 kOhm loop crossover near 115 MHz with 62 deg
+xccomp vd ccomp_b cap_cmim w=22u l=22u $ 0.73 pF, 10 kOhm loop crossover near 126 MHz with 58 deg at 0.4 pF
 xmsw ccomp_b comp_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 Ohm on, far below Ccomp at crossover
 xpinv comp_pre high_gain vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xninv comp_pre high_gain vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1

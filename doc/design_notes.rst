@@ -31,7 +31,7 @@ The servo low-pass (100 kOhm, 3 pF) and the start-up detector filter (50 kOhm, 5
 Cascode gate line coupled the capacitor-node swing
 --------------------------------------------------
 
-Cgd of the wide follower cascodes injects the capacitor-node swing into ``bias_source_cascode``. With only the bias diode behind it, that line moved above 1 MHz and the 10 kOhm response dipped by about 1 dB between 3 and 30 MHz, which also gave the step a slow tail. A 20 pF decoupling capacitor at the follower reduces the dip to about 0.4 dB. An ideal current source in place of M5 and M5C removes it (harness), so the rest of the dip is still in the cascoded source.
+Cgd of the wide follower cascodes injects the capacitor-node swing into ``bias_source_cascode``. With only the bias diode behind it, that line moved above 1 MHz and the 10 kOhm response dipped by about 1 dB between 3 and 30 MHz, which also gave the step a slow tail. A 20 pF decoupling capacitor at the follower reduces the dip to about 0.4 dB. An ideal current source in place of M5 and M5C removes it (harness), so the rest of the dip is still in the cascoded source. The likely cause is the source node of M5C: about 2.7 pF (mostly the Cgs of M5C) against the 60 kOhm of M5 shorts that node above about 1 MHz, so the source's output conductance rises from gds5c/(gm5c ro5) to gds5c, about 50 uS, which is comparable to the admittance of C1a in the lower MHz range. Lower gds5c or a smaller source-node capacitance is the next step.
 
 Start-up detector latched on power-up
 -------------------------------------
@@ -51,7 +51,12 @@ The 1.5 uA start-up current into ``in``, switched by the detector, and the servo
 Servo phase margin fell with the new core gain
 ----------------------------------------------
 
-With G1 doubled, the servo's crossover at 1 nA moved into the region where the CC and M22 corner changes the plant, and the phase margin fell to -47 deg (signoff ``servo`` at typical). CC was raised from 4 pF to 12 pF, which moves that corner to about 0.3 kHz, and cprop was reduced to 0.14 pF. The margin is now 56 deg at 1 nA and 82 deg at 1 uA.
+With G1 doubled, the servo's crossover at 1 nA moved into the region where the CC and M22 corner changes the plant, and the measured margin fell to -47 deg (signoff ``servo`` at typical). Part of that run sat on a wrong operating point (vd 115 mV low). After the start-up and vd-load fixes the margin was 52 deg, and raising CC from 4 pF to 12 pF, which moves that corner to about 0.3 kHz, gives 56 deg at 1 nA and 82 deg at 1 uA with cprop at 0.14 pF.
+
+Overshoot with the smallest photodiode
+--------------------------------------
+
+With Ccomp at 0.54 pF the 10 kOhm step overshot by 11.2 % with a 0.4 pF photodiode at typical (loop margin 56 deg). Ccomp is now 0.73 pF, which gives 58 deg and 9.5 % (harness) and lowers the bandwidth from 172 to 161 MHz.
 
 Step bench drove vsa out of its window
 --------------------------------------

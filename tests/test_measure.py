@@ -508,6 +508,36 @@ def test_dc_power_and_settling(tmp_path, order, monkeypatch):
     assert "out_v" in figures and len(figures) == 5
 
 
+def test_dc_second_run_prefixed(tmp_path, monkeypatch):
+    time, columns = dc_run(["v(out)", "v(xdut.vd)"])
+    write_table(tmp_path / "dc.txt", "time", time, columns)
+    columns["v(xdut.vd)"] = columns["v(xdut.vd)"] - 0.1
+    columns["i(vdd)"] = 2 * columns["i(vdd)"]
+    write_table(tmp_path / "dcmax.txt", "time", time, columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6", "--also", "dcmax.txt=max_")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["max_power_mw"] == pytest.approx(4.8, rel=1e-4)
+    assert figures["xdut_vd_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["max_xdut_vd_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("also, message", [
+    ("dcmax.txt", "FILE=PREFIX"),
+    ("missing.txt=max_", "no such file"),
+])
+def test_dc_second_run_bad(tmp_path, monkeypatch, also, message):
+    time, columns = dc_run(["v(out)"])
+    write_table(tmp_path / "dc.txt", "time", time, columns)
+    write_table(tmp_path / "dcmax.txt", "time", time, columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6", "--also", also)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 def test_dc_needs_supply(tmp_path, monkeypatch):
     time, columns = dc_run(["v(out)"])
     write_table(tmp_path / "dc.txt", "time", time, columns)
