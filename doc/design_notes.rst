@@ -3,6 +3,51 @@ Design notes
 
 Each note records a failure met while the first cut was built, its cause and the fix. Figures come from the schematic at typical (tt, 1.2 V, 27 C) unless a note names another corner. Runs named "harness" were plain ngspice decks outside the project that instantiate the same cells; runs named "signoff" used ``signoff sim`` or ``signoff run`` on ``signoff/tia.toml``.
 
+Values changed from the plan
+----------------------------
+
+These candidate values of the plan were changed after simulation. The notes below give the failures behind most of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Plan
+     - First cut
+     - Reason
+   * - C2a, C1a
+     - 0.35 pF, about 4.9 pF
+     - 0.15 pF, 2.5 pF
+     - keeps follower a's pole near 300 MHz, above twice the 10 kOhm crossover
+   * - C2b, C1b
+     - 0.35 pF, about 52 pF
+     - 0.3 pF, 51 pF
+     - with R2 at 625 Ohm, centres 100 dBOhm at typical
+   * - R2, I(M2)
+     - 750 Ohm, 0.40 mA
+     - 625 Ohm, 0.36 mA
+     - vo near 0.22 V leaves the followers room below the capacitor nodes
+   * - RSb
+     - about 0.6 kOhm
+     - about 0.9 kOhm
+     - trades the 100 kOhm bandwidth (42 MHz) against peaking
+   * - CC
+     - 4 pF
+     - 12 pF
+     - moves the coupling corner to about 0.3 kHz, below the servo crossover
+   * - M3
+     - small PMOS beside R1
+     - not used
+     - R1 alone carries the 0.1 mA load current
+   * - M4
+     - plain cascode
+     - regulated cascode
+     - G1 of 75 instead of 34
+   * - Ccomp
+     - about 2 pF
+     - 0.73 pF
+     - the core pole with the regulated cascode needs less to reach 58 deg
+
 Idle-node keepers conducted signal
 ----------------------------------
 

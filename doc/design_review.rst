@@ -14,9 +14,9 @@ The plan was reviewed before design work began, and the faults below were report
      - Result
    * - R1
      - A 0.4 mA follower has gm above 11 mS, its pole lands near 45 MHz and the 10 kOhm loop crosses near 1 GHz with 22 to 34 deg.
-     - Two follower paths selected by their sources at vdd, RSb only in the 100 kOhm path, Ccomp of 0.54 pF at vd in the 10 kOhm range.
+     - Two follower paths selected by their sources at vdd, RSb only in the 100 kOhm path, Ccomp of 0.73 pF at vd in the 10 kOhm range.
      - ``loop10k``, ``loop100k``, ``step10k``
-     - Typical: 56 deg (0.4 pF) and 67 deg (1.0 pF) at 10 kOhm, 55 and 61 deg at 100 kOhm. slow_hot and fast_cold hold 55 deg or more. Overshoot 11.2 % at 0.4 pF (open), 8.4 % at 0.7 pF.
+     - Typical: 58 deg (0.4 pF) and 70 deg (1.0 pF) at 10 kOhm, 55 and 61 deg at 100 kOhm. slow_hot and fast_cold hold 55 deg or more. Overshoot 9.5 % at 0.4 pF and 6.7 % at 0.7 pF. slow_cold and fast_hot are open.
    * - R2
      - M3 carrying 1.3 mA needs 0.5 to 1.3 mm of width and puts 0.45 pF on vd.
      - A PMOS bleed source (22 P1 units) feeds M1's drain. R1 carries only 0.1 mA, M3 is not used, and the cascode is regulated.
@@ -79,9 +79,9 @@ The plan was reviewed before design work began, and the faults below were report
      - Typical 56 and 82 deg, slow_hot 68 and 96 deg, slow_cold 70 deg at 1 nA. fast_cold 32 deg at 1 nA, and no crossing at slow_cold 1 uA, fast_cold 1 uA and fast_hot (open).
    * - R14
      - At fast_cold with 0.4 pF the 10 kOhm loop overshoots by about 10.6 %.
-     - Ccomp sets the 10 kOhm crossover near 115 MHz, with the follower pole near 300 MHz.
+     - Ccomp sets the 10 kOhm crossover near 126 MHz, with the follower pole near 300 MHz.
      - ``step10k`` at fast_cold, 0.4 pF
-     - No valid step at fast_cold with 0.4 pF (0.38 mV output step, the amplifier is not settled at 150 us). 7.2 % at 0.7 pF and 8.4 % at 1.0 pF. Open.
+     - No valid step at fast_cold with 0.4 pF (0.38 mV output step, the amplifier is not settled at 150 us). 5.7 % at 0.7 pF and 6.5 % at 1.0 pF, loop margin 60 deg at 0.4 pF. Open.
    * - R15
      - With a plain current bias, gm1 falls about 14 % from cold to hot.
      - M1's current comes from a constant-gm generator on an M1 replica and an rppd resistor.

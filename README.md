@@ -23,34 +23,34 @@ The loop holds `in` near AC ground, so the photocurrent flows through C2 of the 
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), from `signoff run signoff/tia.toml` on the first cut, at the locked corners. "Worst" is the worst value over the corners that the row covers. Rows marked pending stand in `signoff/pending` with their reason.
+Figures come from the schematic (no block is drawn yet), from the `signoff run signoff/tia.toml` inside `.ci/run` on a fresh clone of the first cut, at the locked corners. "Worst" is the worst value over the corners that the row covers. Rows marked pending stand in `signoff/pending` with their reason.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| zt_10k | 79 to 81 dBOhm | 80.21 | 39.06 | slow_cold | pending |
-| zt_100k | 99 to 101 dBOhm | 100.07 | 70.46 | fast_hot | pending |
-| bw_10k | at least 150 MHz | 172.4 | 120.9 | slow_cold | pending |
-| bw_100k | at least 40 MHz | 42.25 | 35.77 | slow_hot | pending |
-| ripple_10k | at most 1 dB | 0.93 | 81.8 | fast_hot | pending |
-| ripple_100k | at most 1 dB | 1.25 | 80.2 | fast_hot | pending |
-| noise_100k | at most 2.5 pA/rtHz | 0.41 | 92.6 | fast_hot | pending |
-| overshoot_10k | at most 10 % | 11.2 (0.4 pF) | 56.1 (0.4 pF) | fast_hot | pending |
-| settling_10k | at most 20 ns | 29.6 (0.4 pF) | not settled in 60 ns | fast_hot | pending |
-| linearity_10k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | pending |
-| linearity_100k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | pending |
-| power | at most 10 mW | 2.52 | 2.52 | typical | met |
-| function_typical | at most 1 dB | 0.28 | 0.28 | typical | met |
-| function | at most 1 dB | 0.28 | 66.1 | fast_hot | pending |
-| stability_10k | at least 45 deg | 55.7 (0.4 pF) | no crossing | slow_cold | pending |
-| stability_100k | at least 45 deg | 54.9 (0.4 pF) | broken operating point | fast_hot | pending |
-| stability_servo | at least 45 deg | 55.8 (1 nA) | 32.3 | fast_cold, 1 nA | pending |
-| model_noise | at most 1.5 dB | no model yet | | | pending |
-| zt_10k_mismatch | 79 to 81 dBOhm | 80.16 to 80.28 | 80.28 | 16 samples | met |
-| zt_100k_mismatch | 99 to 101 dBOhm | 99.53 to 100.14 | 99.53 | 16 samples | met |
-| bw_10k_stretch | at least 250 MHz | 172.4 | 120.9 | slow_cold | stretch, missed |
-| output_dc_sigma | at most 20 mV | 4.8 mV | 4.8 mV | 16 samples | stretch, met |
+| Row | Limit | Typical | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| zt_10k | 79 to 81 dBOhm | 80.21 | 39.06 | slow_cold | schematic | pending |
+| zt_100k | 99 to 101 dBOhm | 100.07 | 70.46 | fast_hot | schematic | pending |
+| bw_10k | at least 150 MHz | 161.2 | 124.3 | slow_cold | schematic | pending |
+| bw_100k | at least 40 MHz | 42.25 | 35.77 | slow_hot | schematic | pending |
+| ripple_10k | at most 1 dB | 0.93 | 81.6 | fast_hot | schematic | pending |
+| ripple_100k | at most 1 dB | 1.25 | 80.2 | fast_hot | schematic | pending |
+| noise_100k | at most 2.5 pA/rtHz | 0.41 | 92.6 | fast_hot | schematic | pending |
+| overshoot_10k | at most 10 % | 9.5 (0.4 pF) | 53.3 (0.4 pF) | fast_hot | schematic | pending |
+| settling_10k | at most 20 ns | 29.7 (0.4 pF) | not settled in 60 ns | fast_hot | schematic | pending |
+| linearity_10k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | schematic | pending |
+| linearity_100k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | schematic | pending |
+| power | at most 10 mW | 2.52 | 2.52 | typical | schematic | met |
+| function_typical | at most 1 dB | 0.28 | 0.28 | typical | schematic | met |
+| function | at most 1 dB | 0.28 | 67.9 | fast_hot | schematic | pending |
+| stability_10k | at least 45 deg | 58.2 (0.4 pF) | no crossing | slow_cold | schematic | pending |
+| stability_100k | at least 45 deg | 54.9 (0.4 pF) | broken operating point | fast_hot | schematic | pending |
+| stability_servo | at least 45 deg | 55.8 (1 nA) | 32.3 | fast_cold, 1 nA | schematic | pending |
+| model_noise | at most 1.5 dB | no model yet | | | none | pending |
+| zt_10k_mismatch | 79 to 81 dBOhm | 80.16 to 80.28 | 80.28 | 16 samples | schematic | met |
+| zt_100k_mismatch | 99 to 101 dBOhm | 99.53 to 100.14 | 99.53 | 16 samples | schematic | met |
+| bw_10k_stretch | at least 250 MHz | 161.2 | 124.3 | slow_cold | schematic | stretch, missed |
+| output_dc_sigma | at most 20 mV | 4.8 mV | 4.8 mV | 16 samples | schematic | stretch, met |
 
-The corners miss mainly because the DC servo does not hold `vd` at slow_cold and fast_hot yet, where its pA-level integrator is swamped by leakage or left off its operating point. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's review to its fix and result.
+Two AC runs reached their operating point only through ngspice's transient fallback: the 10 kOhm run at slow_cold and fast_hot, and mismatch sample 10 of the 100 kOhm run, whose 99.53 dBOhm is therefore less certain than the others. The corners miss mainly because the DC servo does not hold `vd` at slow_cold and fast_hot yet, where its pA-level integrator is swamped by leakage or left off its operating point. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's review to its fix and result.
 
 ## Ports
 
@@ -84,7 +84,7 @@ make check
 
 `make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold.
 
-A whole `.ci/run` took 476 s (8 minutes) on an 8-core machine in a fresh clone, with `signoff run` taking 455 s of it.
+A whole `.ci/run` took 449 s (under 8 minutes) on an 8-core machine in a fresh clone.
 
 ## Project layout
 
