@@ -48,6 +48,11 @@ These candidate values of the plan were changed after simulation. The notes belo
      - 0.73 pF
      - the core pole with the regulated cascode needs less to reach 58 deg
 
+Follower gate bias at 1.2 V
+---------------------------
+
+The follower gate sits near 0.13 V, so a PMOS pseudo-resistor with its gate at vss, as in the published bias, would run in deep subthreshold with a resistance that spreads by orders of magnitude over the corners. The DC level of vg is set instead by M22A, a diode-connected PMOS slice of the followers fed with 20 uA into an rppd resistor, so vsa and vsb land one follower Vgs above a level that tracks vo. M22 is an NMOS whose gate is held one Vgs above vgref by M22B at 0.4 uA, which keeps it near 50 MOhm at every corner (coupling corner 1 to 1.5 kHz with the first 4 pF CC, harness). The gate leakage of the two 450 um followers flows through M22 and raises vg by 3 to 22 mV, which is why M22 was not made larger.
+
 Idle-node keepers conducted signal
 ----------------------------------
 
