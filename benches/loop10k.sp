@@ -15,12 +15,12 @@ vrange range 0 0
 rrange range high_gain 1k
 
 * Blocks as in the top level, with a Tian probe between the core and the follower
-xcore vdd 0 in vd_core bias_vd bias_bleed high_gain ready tia_core
+xcore vdd 0 in vd_core bias_vd bias_bleed high_gain bias_good ready tia_core
 vloop vd_core vd_follower dc 0 ac 1
 iloop 0 vd_follower dc 0 ac 0
 xfollower vdd 0 vd_follower vsa vsb vo bias_source bias_source_cascode high_gain ready tia_follower
-xfeedback vdd 0 in vsa vsb tia_feedback
-xbias vdd 0 iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer tia_bias
+xfeedback 0 in vsa vsb tia_feedback
+xbias vdd 0 iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer bias_good tia_bias
 xbuffer vdd 0 vo out bias_buffer tia_buffer
 
 * Photodiode and load

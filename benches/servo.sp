@@ -15,15 +15,16 @@ vrange range 0 {vdd}
 rrange range high_gain 1k
 
 * Core split at dc_gate, with a Tian probe from the servo to Mdc
-xservo vdd 0 vd bias_vd bias_bleed gate_servo tia_servo
+xservo vdd 0 vd bias_vd bias_bleed bias_good gate_servo ready tia_servo
 vloop gate_servo gate_mdc dc 0 ac 1
 iloop 0 gate_mdc dc 0 ac 0
-xamp vdd 0 in vd bias_vd bias_bleed high_gain gate_mdc ready tia_core_amp
+xsink vdd 0 in gate_mdc bias_bleed tia_input_sink
+xamp vdd 0 in vd bias_bleed high_gain tia_core_amp
 
 * Other blocks as in the top level
 xfollower vdd 0 vd vsa vsb vo bias_source bias_source_cascode high_gain ready tia_follower
-xfeedback vdd 0 in vsa vsb tia_feedback
-xbias vdd 0 iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer tia_bias
+xfeedback 0 in vsa vsb tia_feedback
+xbias vdd 0 iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer bias_good tia_bias
 xbuffer vdd 0 vo out bias_buffer tia_buffer
 
 * Photodiode with its DC current, and load

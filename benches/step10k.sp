@@ -10,10 +10,9 @@ rref vdd iref 10meg
 vrange range 0 0
 rrange range high_gain 1k
 
-* Photodiode with a 0.25 uA step, 1 ns edge
-* The step is integrated on C2a, so a larger one ramps vsa out of its window within the 60 ns window.
+* Photodiode with a 0.5 uA step, 1 ns edge
 xpd pd in photodiode cpd={cpd}
-isig 0 pd pwl(0 0 {tstep} 0 {tstep+1n} 0.25u)
+isig 0 pd pwl(0 0 {tstep} 0 {tstep+1n} 0.5u)
 xdut vdd 0 in out iref high_gain tia
 cload out 0 0.5p
 
@@ -22,7 +21,7 @@ cload out 0 0.5p
 vgrid grid 0 pulse(0 1 149.98u 0.1n 0.1n 0.15n 0.5n)
 rgrid grid 0 1k
 
-* Tighter tolerances, because 1 % of the step is 25 uV
+* Tighter tolerances, because 1 % of the step is 50 uV
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control

@@ -1,8 +1,8 @@
 * Capacitive-feedback TIA
 .subckt tia vdd vss in out iref high_gain
-xcore vdd vss in vd bias_vd bias_bleed high_gain ready tia_core
+xcore vdd vss in vd bias_vd bias_bleed high_gain bias_good ready tia_core
 xfollower vdd vss vd vsa vsb vo bias_source bias_source_cascode high_gain ready tia_follower
-xfeedback vdd vss in vsa vsb tia_feedback
-xbias vdd vss iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer tia_bias
+xfeedback vss in vsa vsb tia_feedback
+xbias vdd vss iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer bias_good tia_bias
 xbuffer vdd vss vo out bias_buffer tia_buffer
 .ends tia

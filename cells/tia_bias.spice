@@ -1,6 +1,6 @@
 * Mirror bias
 
-.subckt tia_bias vdd vss iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer
+.subckt tia_bias vdd vss iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer bias_good
 
 * Mirror the reference
 xref_diode iref iref vss vss sg13_lv_nmos w=4u l=2u ng=1 $ long channel, low gm/ID for a quiet copy
@@ -49,6 +49,10 @@ xgen_diode4 gen_pgate gen_pgate vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ P1 unit
 xstart_load start_gate bias_source vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 $ weak pull-up, about 0.5 uA
 xstart_sense start_gate gen_gate vss vss sg13_lv_nmos w=2u l=1u ng=1 $ outruns the pull-up once the replica conducts
 xstart_kick gen_pgate start_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 $ strong enough to pull gen_pgate down against the P1 diodes
+
+* report the generator running
+xgood_p bias_good start_gate vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xgood_n bias_good start_gate vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * Copy the tracking current
 * A P1 diode at I_track leaves only 0.23 V under bias_bleed at slow_hot, so the

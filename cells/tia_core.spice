@@ -1,6 +1,6 @@
 * Core amplifier and DC servo
 
-.subckt tia_servo vdd vss vd bias_vd bias_bleed dc_gate
+.subckt tia_servo vdd vss vd bias_vd bias_bleed bias_good dc_gate ready
 * low-pass vd
 xrlp vd vd_lp vss rppd w=1u l=1925u b=0 $ 500 kOhm, loads vd far less than R1
 xclp vd_lp vss cap_cmim w=20u l=20u $ 0.6 pF, corner near 500 kHz
@@ -44,9 +44,48 @@ xndumpr vrep nref vss vss sg13_lv_nmos w=2.31u l=2u ng=1 $ trimmed so vrep equal
 * mirror into Mdc
 xndiode dc_gate dc_gate vss vss sg13_lv_nmos w=4u l=16u ng=4 $ four Mdc units, Mdc copies one quarter
 xcgate dc_gate vss cap_cmim w=26u l=26u $ 1 pF, filters converter noise above a few hundred kHz
+
+* detect vd above the window
+xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz keeps signal swings away from the detector
+xcst vd_s vss cap_cmim w=58u l=58u
+xpst tail_s bias_bleed vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
+xpsa sa vd_s tail_s vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV above bias_vd
+xpsb cmp bias_vd tail_s vdd sg13_lv_pmos w=1u l=1u ng=1
+xnsa sa sa vss vss sg13_lv_nmos w=1u l=1u ng=1
+xnsb cmp sa vss vss sg13_lv_nmos w=1u l=1u ng=1
+xpi1 high_n cmp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xni1 high_n cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xpi2 st high_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xni2 st high_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* A weak pull-up makes cmp high while the tail is still off, so ready stays low until the bias lines are up.
+xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ about 0.2 uA against the 1.5 uA tail
+
+* detect vd far below bias_vd
+xplt tail_l bias_bleed vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
+xpla cmp_l vd_s tail_l vdd sg13_lv_pmos w=1u l=1u ng=1
+xplb lb bias_vd tail_l vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV below bias_vd
+xnla cmp_l lb vss vss sg13_lv_nmos w=1u l=1u ng=1
+xnlb lb lb vss vss sg13_lv_nmos w=1u l=1u ng=1
+xpcmpl cmp_l vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ same default for the low side
+
+* declare ready only with vd inside the window
+* Without the low side, vd passing through the window on its way down would release the follower's start-up short too early.
+xpnor1 nor_mid cmp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xpnor2 ready cmp_l nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xnnor1 ready cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xnnor2 ready cmp_l vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* hold Mdc off while vd sits above the window, so the keep-alive source lifts in
+xnoff dc_gate st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends tia_servo
 
-.subckt tia_core_amp vdd vss in vd bias_vd bias_bleed high_gain dc_gate ready
+.subckt tia_input_sink vdd vss in dc_gate bias_bleed
+* sink the DC input current
+xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
+xmka in bias_bleed vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
+.ends tia_input_sink
+
+.subckt tia_core_amp vdd vss in vd bias_bleed high_gain
 * filter the bleed gate
 xrbf bias_bleed bleed_f vdd rppd w=1u l=192u b=0 $ 50 kOhm
 xcbf bleed_f vdd cap_cmim w=82u l=82u $ 10 pF to vdd, corner near 300 kHz with the Mbl gate
@@ -76,46 +115,10 @@ xninv comp_pre high_gain vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xrinv comp_pre comp_on vss rppd w=1u l=77u b=0 $ 20 kOhm slows the gate edge to a few ns
 xcinv comp_on vss cap_cmim w=10u l=10u
 
-* sink the DC input current
-xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
-xmka in bleed_f vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
-
-* detect vd above the window
-xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz keeps signal swings away from the detector
-xcst vd_s vss cap_cmim w=58u l=58u
-xpst tail_s bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
-xpsa sa vd_s tail_s vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV above bias_vd
-xpsb cmp bias_vd tail_s vdd sg13_lv_pmos w=1u l=1u ng=1
-xnsa sa sa vss vss sg13_lv_nmos w=1u l=1u ng=1
-xnsb cmp sa vss vss sg13_lv_nmos w=1u l=1u ng=1
-xpi1 high_n cmp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xni1 high_n cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xpi2 st high_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xni2 st high_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-* A weak pull-up makes cmp high while the tail is still off, so ready stays low until the bias lines are up.
-xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ about 0.2 uA against the 1.5 uA tail
-
-* detect vd far below bias_vd
-xplt tail_l bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
-xpla cmp_l vd_s tail_l vdd sg13_lv_pmos w=1u l=1u ng=1
-xplb lb bias_vd tail_l vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV below bias_vd
-xnla cmp_l lb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xnlb lb lb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xpcmpl cmp_l vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ same default for the low side
-
-* declare ready only with vd inside the window
-* Without the low side, vd passing through the window on its way down would release the follower's start-up short too early.
-xpnor1 nor_mid cmp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xpnor2 ready cmp_l nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xnnor1 ready cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xnnor2 ready cmp_l vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-* hold Mdc off while vd sits above the window, so the keep-alive source lifts in
-xnoff dc_gate st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
 .ends tia_core_amp
 
-.subckt tia_core vdd vss in vd bias_vd bias_bleed high_gain ready
-xservo vdd vss vd bias_vd bias_bleed dc_gate tia_servo
-xamp vdd vss in vd bias_vd bias_bleed high_gain dc_gate ready tia_core_amp
+.subckt tia_core vdd vss in vd bias_vd bias_bleed high_gain bias_good ready
+xservo vdd vss vd bias_vd bias_bleed bias_good dc_gate ready tia_servo
+xsink vdd vss in dc_gate bias_bleed tia_input_sink
+xamp vdd vss in vd bias_bleed high_gain tia_core_amp
 .ends tia_core

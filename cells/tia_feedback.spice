@@ -1,5 +1,5 @@
 * Feedback bank
-.subckt tia_feedback vdd vss in vsa vsb
+.subckt tia_feedback vss in vsa vsb
 
 * path a, 10 kOhm, C2a two units and C1a three blocks
 * C2 keeps its top plate on the input, so the bottom plate's parasitic sits on the driven node.
