@@ -195,12 +195,19 @@ def magnitude_db(values, path):
 
 REFERENCE_HZ = 2e6
 RIPPLE_START_HZ = 1e5
+LOW_START_HZ = 100
+
+
+def span_levels(frequency, level, start, stop):
+    inside = (frequency > start) & (frequency < stop)
+    ends = [interpolate_log(frequency, level, start), interpolate_log(frequency, level, stop)]
+    return np.concatenate((level[inside], ends))
 
 
 def measure_ac(frequency, zt, path="ac data"):
     level = magnitude_db(zt, path)
-    if frequency[0] > RIPPLE_START_HZ * (1 + 1e-9):
-        raise MeasureError(f"{path}: data start at {frequency[0]:.4g} Hz, above 100 kHz")
+    if frequency[0] > LOW_START_HZ * (1 + 1e-9):
+        raise MeasureError(f"{path}: data start at {frequency[0]:.4g} Hz, above 100 Hz")
     if frequency[-1] <= REFERENCE_HZ:
         raise MeasureError(f"{path}: data end at {frequency[-1]:.4g} Hz, not above 2 MHz")
 
@@ -224,20 +231,16 @@ def measure_ac(frequency, zt, path="ac data"):
         math.log10(frequency[index]) - math.log10(low_frequency))
     f3 = 10 ** log_f3
 
-    # Find the band's extremes
-    def band(stop):
-        inside = (frequency > RIPPLE_START_HZ) & (frequency < stop)
-        ends = [interpolate_log(frequency, level, RIPPLE_START_HZ),
-                interpolate_log(frequency, level, stop)]
-        return np.concatenate((level[inside], ends))
-
-    highest = float(np.max(band(f3)))
-    lowest = float(np.min(band(f3 / 4)))
+    # Find the band's extremes and the peak below it
+    highest = float(np.max(span_levels(frequency, level, RIPPLE_START_HZ, f3)))
+    lowest = float(np.min(span_levels(frequency, level, RIPPLE_START_HZ, f3 / 4)))
+    below_band = span_levels(frequency, level, LOW_START_HZ, RIPPLE_START_HZ)
     return {
         "zt_dbohm": reference,
         "bw_mhz": f3 / 1e6,
         "ripple_db": highest - lowest,
         "peak_db": highest - reference,
+        "lf_peak_db": float(np.max(below_band)) - reference,
     }
 
 
@@ -304,13 +307,18 @@ FULL_SCALE_V = 0.3
 AMPLITUDE_TOLERANCE = 0.2
 
 
-def measure_sine(time, voltage, frequency, periods=20):
+def fitted_window(time, frequency, periods):
     if frequency <= 0 or periods <= 0:
         raise MeasureError("sine frequency and period count must be positive")
     start = time[-1] - periods / frequency
     if start < time[0]:
         raise MeasureError(
             f"data span {time[-1] - time[0]:.4g} s, shorter than {periods:g} periods")
+    return start, float(time[-1])
+
+
+def measure_sine(time, voltage, frequency, periods=20):
+    start, _ = fitted_window(time, frequency, periods)
 
     # Weight each point by its share of the time axis so that dense steps do not bias the fit
     window = time >= start
@@ -335,6 +343,36 @@ def measure_sine(time, voltage, frequency, periods=20):
         "error_pct": residual / FULL_SCALE_V * 100,
         "vpp": peak_to_peak,
     }
+
+
+# Node levels over the fitted window
+
+def short_node_names(nodes):
+    names = {}
+    for node in nodes:
+        short = sanitise(node.rsplit(".", 1)[-1])
+        if short in names:
+            raise MeasureError(f"nodes '{names[short]}' and '{node}' both print as '{short}'")
+        names[short] = node
+    return names
+
+
+def measure_swings(time, nodes, start, stop):
+    if not nodes:
+        raise MeasureError("no node voltages to measure")
+    figures = {}
+    for short, node in short_node_names(nodes).items():
+        voltage = nodes[node]
+        mean = window_mean(time, voltage, start, stop, f"window of {node}")
+        inside = (time > start) & (time < stop)
+        samples = np.concatenate((np.interp([start, stop], time, voltage), voltage[inside]))
+        lowest, highest = float(np.min(samples)), float(np.max(samples))
+        progress(f"swing: {short:<6} mean {mean:8.4f} V, {lowest:8.4f} to {highest:8.4f} V "
+                 f"({(highest - lowest) * 1e3:.1f} mVpp)")
+        figures[f"{short}_mean_v"] = mean
+        figures[f"{short}_min_v"] = lowest
+        figures[f"{short}_max_v"] = highest
+    return figures
 
 
 # Pulse transimpedance
@@ -377,19 +415,31 @@ def _crossing(time, values, left, right, level):
     return time[left] + fraction * (time[right] - time[left])
 
 
+def pulse_transimpedance(time, voltage, current, quiet_end, rise, fall):
+    length = 0.3 * (fall - rise)
+    late_v = window_mean(time, voltage, fall - length, fall, "pulse window")
+    late_i = window_mean(time, current, fall - length, fall, "pulse window")
+    early_v = window_mean(time, voltage, quiet_end - length, quiet_end, "pre-pulse window")
+    early_i = window_mean(time, current, quiet_end - length, quiet_end, "pre-pulse window")
+    return (late_v - early_v) / (late_i - early_i)
+
+
+def expected_transimpedance(time, high_gain, moment, vdd):
+    high = float(np.interp(moment, time, high_gain)) > vdd / 2
+    return high, HIGH_GAIN_OHM if high else LOW_GAIN_OHM
+
+
+def error_db(transimpedance, expected):
+    # Floor the level so that a dead output gives a large finite error
+    return 20 * math.log10(max(abs(transimpedance), 1e-12 * expected) / expected)
+
+
 def measure_pulse(time, voltage, current, high_gain, vdd):
     results = []
     for quiet_end, rise, fall in find_pulses(time, current):
-        length = 0.3 * (fall - rise)
-        middle = (rise + fall) / 2
-        late_v = window_mean(time, voltage, fall - length, fall, "pulse window")
-        late_i = window_mean(time, current, fall - length, fall, "pulse window")
-        early_v = window_mean(time, voltage, quiet_end - length, quiet_end, "pre-pulse window")
-        early_i = window_mean(time, current, quiet_end - length, quiet_end, "pre-pulse window")
-        transimpedance = (late_v - early_v) / (late_i - early_i)
-        high = float(np.interp(middle, time, high_gain)) > vdd / 2
-        expected = HIGH_GAIN_OHM if high else LOW_GAIN_OHM
-        error = 20 * math.log10(abs(transimpedance) / expected)
+        transimpedance = pulse_transimpedance(time, voltage, current, quiet_end, rise, fall)
+        high, expected = expected_transimpedance(time, high_gain, (rise + fall) / 2, vdd)
+        error = error_db(transimpedance, expected)
         progress(f"pulse at {rise * 1e6:.4g} us: {transimpedance:.6g} Ohm, "
                  f"{error:+.3f} dB against {expected:.0f} Ohm")
         results.append((high, transimpedance, error))
@@ -406,6 +456,117 @@ def measure_pulse(time, voltage, current, high_gain, vdd):
             raise MeasureError(f"no pulse in the {'100' if high else '10'} kOhm range")
         figures[name] = float(np.mean(levels))
     return figures
+
+
+# Recovery after a disturbance
+
+RECOVERY_DB = 1.0
+INPUT_MARGIN_V = 0.3
+QUIET_S = 1e-6
+HOLD_S = 10e-6
+
+
+def find_disturbances(time, current):
+    spread = float(np.max(current) - np.min(current))
+    if spread == 0:
+        raise MeasureError("idist never changes, so there is no disturbance")
+
+    # Mark the steps in which the disturbance current moves
+    moving = np.abs(np.diff(current)) > 1e-9 * spread
+    edges = np.diff(np.concatenate(([0], moving.astype(int), [0])))
+    starts = np.flatnonzero(edges == 1)
+    stops = np.flatnonzero(edges == -1)
+
+    # Join moves that are closer than QUIET_S, such as the edges of one pulse or
+    # the parts of a ramp between very short solver steps
+    events = []
+    for first, stop in zip(starts, stops):
+        if events and time[first] - events[-1][1] < QUIET_S:
+            events[-1][1] = float(time[stop])
+        else:
+            events.append([float(time[first]), float(time[stop])])
+    return [tuple(event) for event in events]
+
+
+def recovery_time(end, probes):
+    # Count from the disturbance's end to the first probe of the last run of good ones.
+    # That run must last HOLD_S, because a few good probes between bad ones prove nothing.
+    bad = [index for index, (_, good) in enumerate(probes) if not good]
+    first = bad[-1] + 1 if bad else 0
+    if first == len(probes) or probes[-1][0] - probes[first][0] < HOLD_S:
+        return probes[-1][0] - end, False
+    return probes[first][0] - end, True
+
+
+def measure_recover(time, voltage, probe, disturbance, high_gain, vdd):
+    pulses = find_pulses(time, probe)
+    events = find_disturbances(time, disturbance)
+    for start, stop in events:
+        inside = disturbance[(time >= start) & (time <= stop)]
+        progress(f"recover: disturbance from {start * 1e6:.4g} to {stop * 1e6:.4g} us, "
+                 f"{inside[0] * 1e9:.1f} nA to {inside[-1] * 1e9:.1f} nA, "
+                 f"extremes {inside.min() * 1e9:.1f} and {inside.max() * 1e9:.1f} nA")
+
+    # Measure every probe, and place it before, between or after the disturbances
+    reference, windows = [], [[] for _ in events]
+    for quiet_end, rise, fall in pulses:
+        transimpedance = pulse_transimpedance(time, voltage, probe, quiet_end, rise, fall)
+        _, expected = expected_transimpedance(time, high_gain, (rise + fall) / 2, vdd)
+        entry = (rise, transimpedance, error_db(transimpedance, expected))
+        if fall < events[0][0]:
+            reference.append(entry)
+            continue
+        for index, (start, stop) in enumerate(events):
+            following = events[index + 1][0] if index + 1 < len(events) else math.inf
+            if stop < quiet_end and fall < following:
+                windows[index].append(entry)
+
+    # Check the settled amplifier before the first disturbance
+    if not reference:
+        raise MeasureError("no probe pulse before the first disturbance")
+    for rise, transimpedance, error in reference:
+        if abs(error) > RECOVERY_DB:
+            raise MeasureError(
+                f"probe at {rise * 1e6:.4g} us, before any disturbance, reads {error:+.2f} dB: "
+                "the amplifier is not working")
+    polarity = {transimpedance > 0 for _, transimpedance, _ in reference}
+    if len(polarity) > 1:
+        raise MeasureError("probes before the first disturbance have both output polarities")
+    positive = polarity.pop()
+
+    # Find each recovery, the worst of them and the settled errors
+    figures, settled = {}, [abs(error) for _, _, error in reference]
+    worst = 0.0
+    for number, ((start, stop), window) in enumerate(zip(events, windows), start=1):
+        if len(window) < 2:
+            raise MeasureError(
+                f"{len(window)} probe(s) after the disturbance ending at {stop * 1e6:.4g} us; "
+                "at least two are needed")
+        probes = [(rise, (transimpedance > 0) == positive and abs(error) <= RECOVERY_DB)
+                  for rise, transimpedance, error in window]
+        delay, recovered = recovery_time(stop, probes)
+        if recovered:
+            progress(f"recover: back within {RECOVERY_DB:g} dB {delay * 1e6:.4g} us "
+                     f"after {stop * 1e6:.4g} us")
+        else:
+            progress(f"recover: not back within {RECOVERY_DB:g} dB for {HOLD_S * 1e6:g} us "
+                     f"by the last probe, {delay * 1e6:.4g} us after {stop * 1e6:.4g} us")
+        figures[f"recover{number}_us"] = delay * 1e6
+        worst = max(worst, delay)
+        settled.append(abs(window[-1][2]))
+    figures["recover_us"] = worst * 1e6
+    figures["error_db"] = max(settled)
+    return figures
+
+
+def measure_input(time, voltage, vdd):
+    lowest, highest = float(np.min(voltage)), float(np.max(voltage))
+    progress(f"input: {lowest:.4g} to {highest:.4g} V with VDD {vdd:g} V")
+    return {
+        "in_min_v": lowest,
+        "in_max_v": highest,
+        "in_headroom_v": vdd + INPUT_MARGIN_V - highest,
+    }
 
 
 # Loop gain
@@ -541,14 +702,29 @@ def kind_step(directory, options):
 
 def kind_sine(directory, options):
     table = read_table(os.path.join(directory, "sine.txt"), "time")
-    return measure_sine(table.scale, table.column("v(out)"),
-                        require(options, "freq"), options.periods)
+    frequency = require(options, "freq")
+
+    # Print the node swings first, so that they are seen even when the fit is refused
+    swings = {}
+    if options.nodes:
+        start, stop = fitted_window(table.scale, frequency, options.periods)
+        levels = read_table(os.path.join(directory, options.nodes), "time")
+        swings = measure_swings(levels.scale, node_columns(levels), start, stop)
+    return measure_sine(table.scale, table.column("v(out)"), frequency, options.periods) | swings
 
 
 def kind_pulse(directory, options):
     table = read_table(os.path.join(directory, "pulse.txt"), "time")
     return measure_pulse(table.scale, table.column("v(out)"), table.column("isig"),
                          table.column("v(high_gain)"), require(options, "vdd"))
+
+
+def kind_recover(directory, options):
+    table = read_table(os.path.join(directory, "recover.txt"), "time")
+    vdd = require(options, "vdd")
+    figures = measure_recover(table.scale, table.column("v(out)"), table.column("isig"),
+                              table.column("idist"), table.column("v(high_gain)"), vdd)
+    return figures | measure_input(table.scale, table.column("v(in)"), vdd)
 
 
 def kind_loop(directory, options):
@@ -570,6 +746,7 @@ def kind_loop(directory, options):
 
 def kind_dc(directory, options):
     figures = {}
+    slowest, slowest_name = 0.0, None
     for entry in ["dc.txt="] + (options.also or []):
         name, separator, prefix = entry.partition("=")
         if not separator or not name:
@@ -578,6 +755,12 @@ def kind_dc(directory, options):
         run = measure_dc(table.scale, table.column("i(vdd)"), node_columns(table),
                          require(options, "vdd"), require(options, "t_ramp"))
         figures.update({prefix + key: value for key, value in run.items()})
+        if slowest_name is None or run["settle_us"] > slowest:
+            slowest, slowest_name = run["settle_us"], name
+
+    # Take the start-up time from the slowest run
+    progress(f"dc: slowest start-up is in {slowest_name}")
+    figures["startup_us"] = slowest
     return figures
 
 
@@ -587,6 +770,7 @@ KINDS = {
     "step": kind_step,
     "sine": kind_sine,
     "pulse": kind_pulse,
+    "recover": kind_recover,
     "loop": kind_loop,
     "dc": kind_dc,
 }
@@ -606,6 +790,8 @@ def main(argv=None):
     parser.add_argument("--t0", type=float, help="step start (s)")
     parser.add_argument("--freq", type=float, help="sine frequency (Hz)")
     parser.add_argument("--periods", type=float, default=20, help="periods fitted")
+    parser.add_argument("--nodes", metavar="FILE",
+                        help="sine: node voltages over the fitted window, in the run folder")
     parser.add_argument("--vdd", type=float, help="supply voltage (V, default: $SIGNOFF_VDD)")
     parser.add_argument("--t-ramp", type=float, help="end of the supply ramp (s)")
     parser.add_argument("--also", action="append", metavar="FILE=PREFIX",

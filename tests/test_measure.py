@@ -136,10 +136,60 @@ def test_ac_never_falls():
         measure.measure_ac(frequency, np.full(frequency.size, 1e4 + 0j))
 
 
-def test_ac_needs_100khz():
-    frequency = decades(1e6, 2e9, 20)
-    with pytest.raises(measure.MeasureError, match="above 100 kHz"):
+def test_ac_needs_100hz():
+    frequency = decades(1e3, 2e9, 20)
+    with pytest.raises(measure.MeasureError, match="above 100 Hz"):
         measure.measure_ac(frequency, 1e4 / (1 + 1j * frequency / 200e6))
+
+
+def high_pass(frequency, corner, quality):
+    s = 1j * frequency / corner
+    return s ** 2 / (s ** 2 + s / quality + 1)
+
+
+def band_pass(frequency, centre, quality):
+    s = 1j * frequency / centre
+    return (s / quality) / (s ** 2 + s / quality + 1)
+
+
+def test_ac_low_frequency_peak():
+    frequency = decades(100, 2e9, 200)
+    quality = 2.0
+    zt = 1e4 * high_pass(frequency, 4e3, quality) / (1 + 1j * frequency / 200e6)
+    peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    reference = 20 * math.log10(abs(1e4 * high_pass(2e6, 4e3, quality) / (1 + 2j / 200)))
+    figures = measure.measure_ac(frequency, zt)
+    assert figures["lf_peak_db"] == pytest.approx(peak + 80 - reference, abs=0.01)
+    assert figures["lf_peak_db"] == pytest.approx(6.30, abs=0.02)
+
+
+def test_ac_low_frequency_droop_is_negative():
+    frequency = decades(100, 2e9, 20)
+    s = 1j * frequency / 50e3
+    zt = 1e4 * s / (1 + s) / (1 + 1j * frequency / 200e6)
+    expected = 20 * math.log10(abs(2j / (1 + 2j)) / abs(40j / (1 + 40j)))
+    figures = measure.measure_ac(frequency, zt)
+    assert figures["lf_peak_db"] == pytest.approx(expected, abs=0.001)
+    assert figures["lf_peak_db"] < -0.9
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 0.5), (0.5, 1.0)])
+def test_ac_low_frequency_worst_bump(low, high):
+    frequency = decades(100, 2e9, 400)
+    zt = 1e4 * (1 + low * band_pass(frequency, 300, 10) + high * band_pass(frequency, 30e3, 10))
+    zt = zt / (1 + 1j * frequency / 200e6)
+    figures = measure.measure_ac(frequency, zt)
+    assert figures["lf_peak_db"] == pytest.approx(20 * math.log10(1 + max(low, high)), abs=0.05)
+
+
+def test_ac_peak_above_100khz_is_left_out():
+    frequency = decades(100, 2e9, 200)
+    bump = lambda f: 1 + band_pass(f, 300e3, 10)
+    zt = 1e4 * bump(frequency) / (1 + 1j * frequency / 200e6)
+    expected = 20 * math.log10(abs(bump(1e5)) / abs(bump(2e6) / (1 + 2j / 200)))
+    figures = measure.measure_ac(frequency, zt)
+    assert figures["lf_peak_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["peak_db"] == pytest.approx(6.02, abs=0.05)
 
 
 # Noise
@@ -262,6 +312,86 @@ def test_sine_short_run():
         measure.measure_sine(time, np.sin(2 * math.pi * frequency * time), frequency, 20)
 
 
+def swing_run(tmp_path, nodes):
+    frequency = 10e6
+    time = sine_time(frequency, 30)
+    phase = 2 * math.pi * frequency * time
+    write_table(tmp_path / "sine.txt", "time", time, {"v(out)": 0.7 + 0.15 * np.sin(phase)})
+    write_table(tmp_path / "nodes.txt", "time", time,
+                {name: shape(time, phase) for name, shape in nodes.items()})
+    return time[-1] - 20 / frequency
+
+
+SWING_NODES = {
+    "v(in)": lambda time, phase: 0.5 + 0.004 * np.sin(phase),
+    "v(xdut.xfollower.vg)": lambda time, phase: 0.2 + 0.15 * np.cos(phase),
+    "v(xdut.xcore.xamp.x)": lambda time, phase: 0.27 + 0.01 * (time > 0.5e-6),
+}
+
+
+def test_sine_node_swings(tmp_path):
+    start = swing_run(tmp_path, SWING_NODES)
+
+    # A spike before the fitted window must not count
+    table = measure.read_table(str(tmp_path / "nodes.txt"), "time")
+    spiked = dict((name, table.column(name).copy()) for name in table.names())
+    spiked["v(xdut.xfollower.vg)"][5] = 1.5
+    write_table(tmp_path / "nodes.txt", "time", table.scale, spiked)
+    assert table.scale[5] < start
+
+    result = run_cli("sine", "--dir", str(tmp_path), "--freq", "10e6", "--nodes", "nodes.txt")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["in_mean_v"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["in_max_v"] == pytest.approx(0.504, abs=1e-5)
+    assert figures["in_min_v"] == pytest.approx(0.496, abs=1e-5)
+    assert figures["vg_mean_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["vg_max_v"] == pytest.approx(0.35, abs=1e-4)
+    assert figures["vg_min_v"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["x_min_v"] == pytest.approx(0.28, abs=1e-9)
+    assert figures["x_max_v"] == pytest.approx(0.28, abs=1e-9)
+    assert figures["vpp"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_sine_node_names_collide(tmp_path):
+    nodes = dict(SWING_NODES)
+    nodes["v(xdut.vg)"] = SWING_NODES["v(xdut.xfollower.vg)"]
+    swing_run(tmp_path, nodes)
+    result = run_cli("sine", "--dir", str(tmp_path), "--freq", "10e6", "--nodes", "nodes.txt")
+    assert result.returncode != 0
+    assert "both print as 'vg'" in result.stderr
+
+
+def test_sine_node_file_missing(tmp_path):
+    swing_run(tmp_path, SWING_NODES)
+    (tmp_path / "nodes.txt").unlink()
+    result = run_cli("sine", "--dir", str(tmp_path), "--freq", "10e6", "--nodes", "nodes.txt")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_sine_node_file_too_short(tmp_path):
+    frequency = 10e6
+    swing_run(tmp_path, SWING_NODES)
+    time = sine_time(frequency, 5)
+    write_table(tmp_path / "nodes.txt", "time", time, {"v(in)": np.full(time.size, 0.5)})
+    result = run_cli("sine", "--dir", str(tmp_path), "--freq", "10e6", "--nodes", "nodes.txt")
+    assert result.returncode != 0
+    assert "outside the data" in result.stderr
+
+
+def test_sine_nodes_seen_when_fit_refused(tmp_path):
+    swing_run(tmp_path, SWING_NODES)
+    time = measure.read_table(str(tmp_path / "sine.txt"), "time").scale
+    write_table(tmp_path / "sine.txt", "time", time,
+                {"v(out)": 0.7 + 0.01 * np.sin(2 * math.pi * 10e6 * time)})
+    result = run_cli("sine", "--dir", str(tmp_path), "--freq", "10e6", "--nodes", "nodes.txt")
+    assert result.returncode != 0
+    assert "Vpp" in result.stderr
+    assert "swing: vg" in result.stderr
+    assert " = " not in result.stdout
+
+
 # Pulse
 
 def pulse_run(errors_low, errors_high, polarity=1):
@@ -312,6 +442,188 @@ def test_pulse_needs_both_ranges():
     time, voltage, current, high_gain = pulse_run((0, 0), (0, 0))
     with pytest.raises(measure.MeasureError, match="no pulse in the 100 kOhm range"):
         measure.measure_pulse(time, voltage, current, np.zeros(time.size), vdd=1.2)
+
+
+# Recovery
+
+PROBE_EDGE = 1e-9
+PROBE_WIDTH = 30e-9
+PROBE_GAP = 200e-9
+
+
+def doublet_starts(first, period, stop):
+    starts = []
+    for start in np.arange(first, stop, period):
+        starts += [(start, 1), (start + PROBE_WIDTH + PROBE_GAP, -1)]
+    return starts
+
+
+def probe_rise(start):
+    return start + PROBE_EDGE / 2
+
+
+def recover_run(disturbance, changes, stop=120e-6, first=2e-6, period=2e-6, extra=()):
+    """Doublet probes every period, a PWL disturbance current, and output gain changes.
+
+    changes lists (moment, error_db, sign): from that moment on, the probes see
+    10 kOhm with that error and output sign.
+    """
+    starts = doublet_starts(first, period, stop - 1e-6)
+    corners = []
+    for start, _ in starts:
+        corners += [start, start + PROBE_EDGE, start + PROBE_EDGE + PROBE_WIDTH,
+                    start + 2 * PROBE_EDGE + PROBE_WIDTH]
+    moments = [moment for moment, _, _ in changes]
+    time = np.unique(np.concatenate((np.arange(0, stop, 20e-9), corners,
+                                     [point for point, _ in disturbance], moments)))
+    # Drop points that the printed precision would merge
+    time = np.sort(np.concatenate((time[np.concatenate(([True], np.diff(time) > 1e-13))], extra)))
+
+    # Build the probe and disturbance currents
+    probe = np.zeros(time.size)
+    for start, sign in starts:
+        shape = [start, start + PROBE_EDGE, start + PROBE_EDGE + PROBE_WIDTH,
+                 start + 2 * PROBE_EDGE + PROBE_WIDTH]
+        probe += sign * np.interp(time, shape, [0, 0.2e-6, 0.2e-6, 0], left=0, right=0)
+    idist = np.interp(time, [point for point, _ in disturbance], [level for _, level in disturbance])
+
+    # Apply the gain error and sign that hold at each moment
+    error = np.full(time.size, 0.2)
+    sign = np.ones(time.size)
+    for moment, change_db, change_sign in changes:
+        error[time >= moment] = change_db
+        sign[time >= moment] = change_sign
+    voltage = 0.6 + 0.05 * idist / 1e-6 + sign * 1e4 * 10 ** (error / 20) * probe
+    return time, voltage, probe, idist, np.zeros(time.size), starts
+
+
+def first_probe_after(starts, moment):
+    return min(probe_rise(start) for start, _ in starts if start > moment)
+
+
+RAMP_AND_STEP = [(0, 0), (9e-6, 0), (19e-6, 1e-6), (60e-6, 1e-6), (61e-6, 0.5e-6)]
+
+
+@pytest.mark.parametrize("first_delay, second_delay", [(12e-6, 24e-6), (24e-6, 12e-6)])
+def test_recover_ramp_and_step(first_delay, second_delay):
+    changes = [(9e-6, -6, 1), (19e-6 + first_delay, 0.3, 1),
+               (60e-6, -3, 1), (61e-6 + second_delay, 0, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes)
+    figures = measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+    first = (first_probe_after(starts, 19e-6 + first_delay) - 19e-6) * 1e6
+    second = (first_probe_after(starts, 61e-6 + second_delay) - 61e-6) * 1e6
+    assert figures["recover1_us"] == pytest.approx(first, abs=1e-3)
+    assert figures["recover2_us"] == pytest.approx(second, abs=1e-3)
+    assert figures["recover_us"] == pytest.approx(25.0005e-3 * 1e3, abs=1e-3)
+    assert figures["error_db"] == pytest.approx(0.3, abs=1e-3)
+    assert "recover3_us" not in figures
+
+
+def test_recover_counts_a_wrong_sign_as_bad():
+    changes = [(9e-6, 0, -1), (35e-6, 0, 1), (61e-6, 0, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes)
+    figures = measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+    assert figures["recover1_us"] == pytest.approx((first_probe_after(starts, 35e-6) - 19e-6) * 1e6, abs=1e-3)
+    assert figures["recover2_us"] == pytest.approx((first_probe_after(starts, 61e-6) - 61e-6) * 1e6, abs=1e-3)
+
+
+def test_recover_inverting_amplifier():
+    changes = [(0, 0.2, -1), (9e-6, -6, -1), (31e-6, 0, -1), (61e-6, 0, -1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes)
+    figures = measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+    assert figures["recover1_us"] == pytest.approx(13.0005, abs=1e-3)
+
+
+def test_recover_never_back():
+    changes = [(9e-6, -6, 1), (31e-6, 0, 1), (60e-6, -2, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes)
+    figures = measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+    last = max(probe_rise(start) for start, _ in starts)
+    assert figures["recover2_us"] == pytest.approx((last - 61e-6) * 1e6, abs=1e-3)
+    assert figures["recover_us"] == figures["recover2_us"]
+    assert figures["error_db"] == pytest.approx(2, abs=1e-3)
+
+
+def test_recover_needs_a_lasting_return():
+    # Good again only for the last 6 us of the run
+    changes = [(9e-6, -6, 1), (31e-6, 0, 1), (60e-6, -2, 1), (113e-6, 0, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes)
+    figures = measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+    last = max(probe_rise(start) for start, _ in starts)
+    assert figures["recover2_us"] == pytest.approx((last - 61e-6) * 1e6, abs=1e-3)
+
+
+def test_recover_overload_pulse_is_one_disturbance():
+    pulse = [(0, 0), (21.5e-6, 0), (21.501e-6, 300e-6), (21.511e-6, 300e-6), (21.512e-6, 0)]
+    changes = [(21.5e-6, -20, 1), (39e-6, 0, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(pulse, changes, stop=80e-6)
+    figures = measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+    assert set(figures) == {"recover1_us", "recover_us", "error_db"}
+    assert figures["recover_us"] == pytest.approx((first_probe_after(starts, 39e-6) - 21.512e-6) * 1e6, abs=1e-3)
+
+
+def test_recover_ramp_with_tiny_steps_is_one_disturbance():
+    tiny = 13e-6 + np.arange(1, 20) * 1e-17
+    changes = [(9e-6, -6, 1), (31e-6, 0, 1), (61e-6, 0, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes, extra=tiny)
+    assert np.any(np.diff(time) < 1e-16)
+    assert measure.find_disturbances(time, idist) == [
+        pytest.approx((9e-6, 19e-6), abs=1e-12), pytest.approx((60e-6, 61e-6), abs=1e-12)]
+
+
+def test_recover_dead_amplifier():
+    time, voltage, probe, idist, high_gain, _ = recover_run(RAMP_AND_STEP, [])
+    with pytest.raises(measure.MeasureError, match="not working"):
+        measure.measure_recover(time, np.full(time.size, 0.6), probe, idist, high_gain, 1.2)
+
+
+def test_recover_needs_a_reference_probe():
+    time, voltage, probe, idist, high_gain, _ = recover_run(RAMP_AND_STEP, [], first=20e-6)
+    with pytest.raises(measure.MeasureError, match="before the first disturbance"):
+        measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+
+
+def test_recover_needs_a_disturbance():
+    time, voltage, probe, idist, high_gain, _ = recover_run([(0, 1e-7), (1, 1e-7)], [])
+    with pytest.raises(measure.MeasureError, match="no disturbance"):
+        measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+
+
+def test_recover_needs_probes_after_each_disturbance():
+    late = [(0, 0), (9e-6, 0), (19e-6, 1e-6), (117.5e-6, 1e-6), (118e-6, 0)]
+    time, voltage, probe, idist, high_gain, _ = recover_run(late, [])
+    with pytest.raises(measure.MeasureError, match="at least two are needed"):
+        measure.measure_recover(time, voltage, probe, idist, high_gain, 1.2)
+
+
+def test_recover_cli_and_input_levels(tmp_path, monkeypatch):
+    changes = [(9e-6, -6, 1), (31e-6, 0, 1), (60e-6, -3, 1), (73e-6, 0, 1)]
+    time, voltage, probe, idist, high_gain, starts = recover_run(RAMP_AND_STEP, changes)
+    level = 0.5 + np.interp(time, [0, 20e-6, 20.5e-6, 21e-6, 70e-6, 70.5e-6, 71e-6, 1],
+                            [0, 0, 1.1, 0, 0, -0.72, 0, 0])
+    write_table(tmp_path / "recover.txt", "time", time,
+                {"isig": probe, "idist": idist, "v(out)": voltage,
+                 "v(high_gain)": high_gain, "v(in)": level})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    result = run_cli("recover", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["recover_us"] == pytest.approx(13.0005, abs=1e-3)
+    assert figures["in_max_v"] == pytest.approx(1.6, abs=1e-6)
+    assert figures["in_min_v"] == pytest.approx(-0.22, abs=1e-6)
+    assert figures["in_headroom_v"] == pytest.approx(1.14 + 0.3 - 1.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("recover_no_idist", "no column 'idist'"),
+    ("recover_garbled", "not a number"),
+    ("missing", "no such file"),
+])
+def test_recover_cli_bad_input(folder, message):
+    result = run_cli("recover", "--dir", str(CASES / folder), "--vdd", "1.2")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
 
 
 # Loop
@@ -505,7 +817,8 @@ def test_dc_power_and_settling(tmp_path, order, monkeypatch):
     assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.005)
     assert figures["xdut_vd_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["xdut_xcore_n1_v"] == pytest.approx(0.3, abs=1e-6)
-    assert "out_v" in figures and len(figures) == 5
+    assert figures["startup_us"] == figures["settle_us"]
+    assert "out_v" in figures and len(figures) == 6
 
 
 def test_dc_second_run_prefixed(tmp_path, monkeypatch):
@@ -547,6 +860,44 @@ def test_dc_needs_supply(tmp_path, monkeypatch):
     assert "--vdd" in result.stderr
 
 
+def settling_run(tau):
+    time = np.arange(0, 40e-6 + 1e-12, 10e-9)
+    after = np.clip(time - 1e-6, 0, None)
+    ramp = np.clip(time / 1e-6, 0, 1)
+    return time, {
+        "i(vdd)": -2e-3 * ramp,
+        "v(out)": ramp * 0.7,
+        "v(xdut.vd)": ramp * (0.6 + 0.05 * np.exp(-after / tau)),
+    }
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 3e-6, 2e-6), (3e-6, 1e-6, 2e-6), (2e-6, 1e-6, 3e-6)])
+def test_dc_startup_is_slowest_run(tmp_path, monkeypatch, taus):
+    for name, tau in zip(["dc.txt", "dczero.txt", "dcmax.txt"], taus):
+        time, columns = settling_run(tau)
+        write_table(tmp_path / name, "time", time, columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6",
+                     "--also", "dczero.txt=zero_", "--also", "dcmax.txt=max_")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    expected = [tau * math.log(50) * 1e6 for tau in taus]
+    assert figures["settle_us"] == pytest.approx(expected[0], abs=0.01)
+    assert figures["zero_settle_us"] == pytest.approx(expected[1], abs=0.01)
+    assert figures["max_settle_us"] == pytest.approx(expected[2], abs=0.01)
+    assert figures["startup_us"] == pytest.approx(max(expected), abs=0.01)
+
+
+def test_dc_startup_needs_every_run(tmp_path, monkeypatch):
+    time, columns = settling_run(1e-6)
+    write_table(tmp_path / "dc.txt", "time", time, columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6",
+                     "--also", "dczero.txt=zero_")
+    assert result.returncode != 0
+    assert "dczero.txt: no such file" in result.stderr
+
+
 # Command line
 
 def test_cli_prints_figures(tmp_path):
@@ -556,7 +907,7 @@ def test_cli_prints_figures(tmp_path):
     result = run_cli("ac", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert set(figures) == {"zt_dbohm", "bw_mhz", "ripple_db", "peak_db"}
+    assert set(figures) == {"zt_dbohm", "bw_mhz", "ripple_db", "peak_db", "lf_peak_db"}
     assert figures["zt_dbohm"] == pytest.approx(80, abs=0.001)
 
 
