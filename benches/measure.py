@@ -620,6 +620,9 @@ def measure_loop(frequency, gain, path="loop data"):
 
 # Start-up levels and power
 
+SETTLE_V = 1e-3
+DRIFT_SHARE = 0.2
+
 def measure_dc(time, current, nodes, vdd, ramp_end):
     if not ramp_end < time[-1]:
         raise MeasureError(f"run ends at {time[-1]:.4g} s, before the ramp ends")
@@ -638,17 +641,28 @@ def measure_dc(time, current, nodes, vdd, ramp_end):
     settle = 0.0
     slowest = None
     after = time >= ramp_end
+    tail = time >= time[-1] - DRIFT_SHARE * (time[-1] - ramp_end)
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError("too few points at the end of the run to judge its drift")
     for node, voltage in nodes.items():
         final = voltage[-1]
         deviation = voltage[after] - final
         times = time[after]
-        outside = np.flatnonzero(np.abs(deviation) > 1e-3)
-        if outside.size == 0:
-            continue
-        last = outside[-1]
-        edge = math.copysign(1e-3, deviation[last])
-        fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-        moment = times[last] + fraction * (times[last + 1] - times[last]) - ramp_end
+
+        # A node that would move another 1 mV over a run of the same length has not settled,
+        # so its last sample is no final level
+        slope = np.polyfit(time[tail] - time[-1], voltage[tail], 1)[0]
+        if abs(slope) * (time[-1] - ramp_end) > SETTLE_V:
+            progress(f"dc: {node} still drifts at {slope * 1e-3:.3g} mV/us at the end of the run")
+            moment = time[-1] - ramp_end
+        else:
+            outside = np.flatnonzero(np.abs(deviation) > SETTLE_V)
+            if outside.size == 0:
+                continue
+            last = outside[-1]
+            edge = math.copysign(SETTLE_V, deviation[last])
+            fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+            moment = times[last] + fraction * (times[last + 1] - times[last]) - ramp_end
         if moment > settle:
             settle, slowest = moment, node
     if slowest:

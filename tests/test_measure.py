@@ -888,6 +888,19 @@ def test_dc_startup_is_slowest_run(tmp_path, monkeypatch, taus):
     assert figures["startup_us"] == pytest.approx(max(expected), abs=0.01)
 
 
+@pytest.mark.parametrize("creep, unsettled", [(0.5e-3, True), (0.05e-3, False)])
+def test_dc_late_drift_is_not_settled(creep, unsettled):
+    # The node stays within 1 mV of its last sample, but creeps from 33 us to the end
+    time, columns = settling_run(1e-6)
+    nodes = {"out": columns["v(out)"], "xdut.vd": columns["v(xdut.vd)"],
+             "xdut.vsb": 0.2 + creep * np.clip((time - 33e-6) / 7e-6, 0, None)}
+    figures = measure.measure_dc(time, columns["i(vdd)"], nodes, 1.2, 1e-6)
+    if unsettled:
+        assert figures["settle_us"] == pytest.approx(39, abs=1e-6)
+    else:
+        assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.01)
+
+
 def test_dc_startup_needs_every_run(tmp_path, monkeypatch):
     time, columns = settling_run(1e-6)
     write_table(tmp_path / "dc.txt", "time", time, columns)
