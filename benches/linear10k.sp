@@ -22,10 +22,15 @@ vgrid grid 0 pulse(0 1 150.2u 0.1n 0.1n 0.15n 0.5n)
 rgrid grid 0 1k
 
 .control
-save v(out)
+* Internal nodes for the swing table
+set nodes = ( v(in) v(xdut.vd) v(xdut.xfollower.vg) v(xdut.vsa) v(xdut.vsb) )
+set nodes = ( $nodes v(xdut.xfollower.vsbp) v(xdut.vo) v(out) v(xdut.xcore.xamp.x) )
+save $nodes
+
 tran 0.05n 150.8u 150.2134u 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(out)
+wrdata nodes.txt $nodes
 .endc
 .end

@@ -1,9 +1,5 @@
 * TIA loop gain, 100 kOhm range, broken at vd
-.include cells/tia_core.spice
-.include cells/tia_follower.spice
-.include cells/tia_feedback.spice
-.include cells/tia_bias.spice
-.include cells/tia_buffer.spice
+.include benches/tia_open_vd.spice
 .include benches/photodiode.spice
 .param cpd=0.7p
 
@@ -14,14 +10,10 @@ rref vdd iref 10meg
 vrange range 0 {vdd}
 rrange range high_gain 1k
 
-* Blocks as in the top level, with a Tian probe between the core and the follower
-xcore vdd 0 in vd_core bias_vd bias_bleed high_gain bias_good ready tia_core
+* Tian probe between the core and the follower
+xdut vdd 0 in out iref high_gain vd_core vd_follower tia_open_vd
 vloop vd_core vd_follower dc 0 ac 1
 iloop 0 vd_follower dc 0 ac 0
-xfollower vdd 0 vd_follower vsa vsb vo bias_source bias_source_cascode high_gain ready tia_follower
-xfeedback 0 in vsa vsb tia_feedback
-xbias vdd 0 iref bias_vd bias_bleed bias_source bias_source_cascode bias_buffer bias_good tia_bias
-xbuffer vdd 0 vo out bias_buffer tia_buffer
 
 * Photodiode and load
 xpd pd in photodiode cpd={cpd}
