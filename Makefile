@@ -3,7 +3,7 @@ PYTHON ?= python3
 BENCH ?= pulse
 CORNER ?= typical
 
-.PHONY: all setup tables sim main test signoff check clean
+.PHONY: all setup tables sim main test signoff crossings check clean
 
 all: tables
 
@@ -28,6 +28,10 @@ test:
 
 signoff:
 	signoff run signoff/tia.toml
+
+# run ac10k, ac100k, dc and loop10k at the crossings of the ranges, outside CI
+crossings:
+	signoff run signoff/crossings.toml
 
 # the project's test command
 check: setup tables test signoff

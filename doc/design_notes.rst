@@ -132,3 +132,177 @@ Open items after three attempts
 -------------------------------
 
 The 10 kOhm settling time is 28 to 30 ns at typical against 20 ns. The attempts were: Ccomp from 0.22 to 1.0 pF (the in-band dip did not move), removal of the resistive vd loads (settling 40 ns unchanged in shape), and the 20 pF cascode gate decoupling (40 ns to 30 ns). The 100 kOhm ripple is 1.25 dB at typical against 1 dB. The attempts were: RSb from 0.6 to 1.0 kOhm (ripple 1.7 to 0.6 dB, but the bandwidth fell from 48 to 36 MHz), a lower servo proportional gain (less droop at 100 kHz, servo margin below 40 deg), and CC raised to 12 pF (ripple 1.09 dB). Both rows stay in ``signoff/pending`` with these figures.
+
+Benches for the servo, start-up, DC photocurrent and overload
+-------------------------------------------------------------
+
+These benches check the servo, start-up and overload behaviour that the third revision of the plan adds. Each one was run through ``signoff sim`` at typical on the first-cut schematic, and the cheap AC and servo benches also at the four other locked corners. Every figure below is from the schematic. The first-cut servo is known to fail most of these cases, so the misses stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures
+     - Run time at typical
+   * - ``ac10k``, ``ac100k``
+     - as before, now also judged from 100 Hz
+     - ``lf_peak_db``, the highest level from 100 Hz to 100 kHz less the 2 MHz level
+     - 3 s
+   * - ``servo10k``
+     - the servo loop of ``servo`` in the 10 kOhm range, at ``idc`` 1 nA and 1 uA
+     - ``phase_margin_deg``
+     - 3 s
+   * - ``dc``
+     - three power-ups from a 1 us ramp, 300 us each, at 0, 1 nA and 1 uA
+     - unprefixed figures at 1 nA, ``zero_`` and ``max_`` for the others, ``startup_us``
+     - 50 s
+   * - ``dcstep``
+     - 10 kOhm range, ramp from 0 to 1 uA at 2 nA/us and back, then a 100 nA step with a 1 us edge, probes every 5 us
+     - ``recover_us`` (worst), ``recover1_us`` to ``recover3_us``, ``error_db``
+     - 1 min 44 s
+   * - ``overload``
+     - 10 ns at ten times full scale (``zt`` = 10k: 300 uA, ``zt`` = 100k: 30 uA), probes every 2 us for 150 us
+     - ``recover_us``, ``in_min_v``, ``in_max_v``, ``in_headroom_v``
+     - 46 s for each range
+
+The run times are those of one ngspice process on this machine. The other corners of ``dc``, ``dcstep`` and ``overload`` were not run, so their times there are not known.
+
+How recovery is measured
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The probes are doublets: a positive pulse (0.2 uA for 30 ns at 10 kOhm, 0.1 uA for 100 ns at 100 kOhm) and, 200 ns or 500 ns later, an equal negative one. A doublet leaves no charge on the capacitor nodes and adds no mean photocurrent, so the probes can be as close as the recovery needs. Single pulses could not be, because a 6 fC pulse moves vsa by 40 mV with the first-cut C2a of 0.15 pF, and the servo takes tens of microseconds to remove that charge. Each half of a doublet is measured as in ``pulse``, against 80 or 100 dBOhm.
+
+The disturbance is a separate current source (``idist``), so the measurement finds its start and end in the data. ``recover_us`` counts from the end of a disturbance to the first probe of the last run of probes that are within 1 dB and have the output polarity of the probes before the first disturbance. That run must last 10 us. After the ramp back down, the first-cut core cycles between its two states (as in R18 of the review), and two probes 5 us apart happened to read within 1 dB just before the step. Without the 10 us rule that window counted as recovered at 95 us. When a window never recovers, the figure is the time to its last probe, which is a lower bound and exceeds the row's limit by construction of the decks. The measurement refuses a run whose probes before the first disturbance are more than 1 dB off, so a dead amplifier cannot pass.
+
+The first overload run stopped 60 us after the pulse, and the 100 kOhm range was back within 1 dB only 51 us after it, too late for the 10 us rule. The run now lasts 150 us after the pulse, longer than the 110 us that the first cut needs at 10 kOhm.
+
+How start-up is measured
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``startup_us`` is the worst of the three runs' ``settle_us``, the time after the ramp until every saved node stays within 1 mV of its last sample. A node that drifts slowly stays within 1 mV of its last sample although it is far from its real final level, which is what a millisecond tail through the follower's pseudo-resistor looks like in a 300 us run. A node whose slope over the last 20 % of the run would move it by more than 1 mV over another run of the same length therefore counts as unsettled for the whole run. At typical, vd, vsa, vg and the idle vsb still drift by 0.04 to 0.13 mV/us at 300 us with 0 and 1 nA, and dc_gate by 0.016 mV/us with 1 uA, so ``startup_us`` reads 299 us.
+
+Results at typical
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Other corners
+   * - ``lf_peak_10k``
+     - at most 1 dB
+     - 14.1 dB, near 4 kHz
+     - 19.3 (slow_cold), 23.4 (slow_hot), 12.5 (fast_cold) dB
+   * - ``lf_peak_100k``
+     - at most 1 dB
+     - 1.31 dB
+     - 1.02, 4.80, 5.06 dB in the same order
+   * - ``stability_servo_10k``
+     - at least 45 deg
+     - 75.6 deg (1 nA), 99.3 deg (1 uA)
+     - slow_hot 82.0 and 107.4 deg, fast_cold 51.1 deg at 1 nA, no crossing at slow_cold
+   * - ``dcstep_recovery``
+     - at most 50 us
+     - not recovered in any window (99.2 us, a lower bound)
+     - not run
+   * - ``overload_recovery``
+     - at most 20 us
+     - 105 us (10 kOhm), 51 us (100 kOhm)
+     - not run
+   * - ``overload_input_low``
+     - in at least -0.3 V
+     - 0.460 V in both ranges
+     - not run
+   * - ``overload_input_high``
+     - in at most VDD + 0.3 V
+     - 2.20 V at 10 kOhm, 0.68 V at 100 kOhm
+     - not run
+   * - ``startup``
+     - at most 100 us
+     - 299 us, not settled in the run
+     - not run
+   * - ``startup_mismatch``
+     - at most 100 us
+     - not run
+     - not run
+
+At fast_hot the AC figures read -48.6 and -50.4 dB because the mid-band level itself is broken there (45.7 and 70.4 dBOhm). The ``zt`` rows catch that corner, and the ``lf_peak`` rows are not meant to. In ``dcstep`` the first-cut servo loses vd on the ramp up near 10 nA, as R19 of the review describes. The probes read -1.2 dB at 10 nA and -18 dB at 20 nA. vd then stays near 14 mV, in rises to 2.03 V, and the probes read about -43 to -47 dB until 35 us after the ramp has come back to zero, when the core starts to cycle. The loop benches now take their wiring from ``benches/tia_open_vd.spice`` and ``benches/tia_open_gate.spice``. They give the same figures as before at typical (58.2 deg for ``loop10k`` and 54.9 deg for ``loop100k`` at 0.4 pF, 55.8 deg for ``servo`` at 1 nA).
+
+Node swings at full scale
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``linear10k`` and ``linear100k`` write every node of the swing table over the fitted window, and the ``sine`` measurement prints its mean, minimum and maximum (``vd_min_v`` and so on). The node list sits in one ``set nodes`` line of each deck. The swings are printed to the log even when the fit is refused. At typical on the first cut, neither output reaches 0.3 Vpp (the fitted 10 kOhm output is 0.076 Vpp), so no linearity figure is given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 10 kOhm, 37.5 MHz (V)
+     - 100 kOhm, 10 MHz (V)
+   * - ``in``
+     - 0.452 to 0.529
+     - 0.457 to 0.479
+   * - ``vd``
+     - 0.067 to 0.581
+     - 0.171 to 0.825
+   * - ``vg``
+     - -0.310 to 0.205
+     - -0.206 to 0.370
+   * - ``vsa``
+     - 0.240 to 0.610
+     - 0.282 to 0.347
+   * - ``vsb``
+     - 0.237 to 0.241
+     - 0.419 to 0.600
+   * - ``vsbp``
+     - 0.227 to 0.275
+     - 0.337 to 0.730
+   * - ``vo``
+     - 0.107 to 0.315
+     - 0.047 to 0.347
+   * - ``out``
+     - 0.539 to 0.734
+     - 0.480 to 0.766
+   * - ``x``
+     - 0.059 to 0.311
+     - 0.162 to 0.278
+
+At slow_cold the servo has lost vd by 150 us in both benches (in near 0.88 V, vd near 17 mV, output swing under 4 mVpp), so the swing table there waits for the new servo. Note that ``ac10k`` at slow_cold finds a working operating point (81.1 dBOhm) that the power-up transient of the same corner does not reach.
+
+Crossings
+~~~~~~~~~
+
+``signoff/crossings.toml`` runs ``ac10k``, ``ac100k``, ``dc`` and ``loop10k`` at five corners of its own, with the binding limits of those benches. You run it with ``make crossings``, which CI does not do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - res, cap, hbt
+     - Reason for the passives
+   * - ``slow_cold_fast_passives``
+     - ss, 1.14 V, -20 C
+     - bcs, bcs, wcs
+     - low R2 and low MIM capacitance both lower the transimpedance, against the least loop gain
+   * - ``fast_hot_low_supply``
+     - ff, 1.14 V, 85 C
+     - bcs, bcs, bcs
+     - as fast_hot, so only the supply changes
+   * - ``slow_cold_high_supply``
+     - ss, 1.26 V, -20 C
+     - wcs, wcs, wcs
+     - as slow_cold, so only the supply changes
+   * - ``typical_cold``
+     - tt, 1.2 V, -20 C
+     - typical
+     - only the temperature changes
+   * - ``typical_hot``
+     - tt, 1.2 V, 85 C
+     - typical
+     - only the temperature changes
+
+The design has no HBT, so hbt only follows the MOS corner. Only ``ac10k`` at ``slow_cold_fast_passives`` was run. It reads 36.3 dBOhm, because the servo leaves vd at VDD (in at 0.18 V) on an operating point that ngspice reached only by its transient fallback. The rest of the crossings run was not done.
