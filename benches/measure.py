@@ -196,6 +196,7 @@ def magnitude_db(values, path):
 REFERENCE_HZ = 2e6
 RIPPLE_START_HZ = 1e5
 LOW_START_HZ = 100
+BROKEN_DB = 6
 
 
 def span_levels(frequency, level, start, stop):
@@ -623,11 +624,16 @@ def measure_loop(frequency, gain, path="loop data"):
 SETTLE_V = 1e-3
 DRIFT_SHARE = 0.2
 
-def measure_dc(time, current, nodes, vdd, ramp_end):
+def measure_dc(time, current, nodes, vdd, ramp_end, window=None):
     if not ramp_end < time[-1]:
         raise MeasureError(f"run ends at {time[-1]:.4g} s, before the ramp ends")
     if "out" not in nodes:
         raise MeasureError("no v(out) column")
+    if window:
+        watched, reference, tolerance = window
+        for name in (watched, reference):
+            if name not in nodes:
+                raise MeasureError(f"no v({name}) column for the operating window")
     tail_start = time[-1] - 0.1 * (time[-1] - time[0])
 
     # Average supply power and output
@@ -667,6 +673,14 @@ def measure_dc(time, current, nodes, vdd, ramp_end):
             settle, slowest = moment, node
     if slowest:
         progress(f"dc: last node to settle is {slowest}")
+
+    # Count a run that ends off its operating point as never started
+    if window:
+        offset = nodes[watched][-1] - nodes[reference][-1]
+        if abs(offset) > tolerance:
+            progress(f"dc: {watched} ends {offset * 1e3:+.1f} mV from {reference}, "
+                     "so the amplifier has not started")
+            settle = time[-1] - ramp_end
     figures["settle_us"] = settle * 1e6
 
     # Report every other node's final level
@@ -701,7 +715,15 @@ def node_columns(table):
 
 def kind_ac(directory, options):
     table = read_table(os.path.join(directory, "ac.txt"), "frequency")
-    return measure_ac(table.scale, table.column("v(out)"), table.path)
+    figures = measure_ac(table.scale, table.column("v(out)"), table.path)
+
+    # Leave out the low-frequency peak of a broken amplifier, whose low mid-band would pass it
+    nominal = require(options, "nominal")
+    if abs(figures["zt_dbohm"] - nominal) > BROKEN_DB:
+        progress(f"ac: mid-band {figures['zt_dbohm']:.4g} dBOhm is more than {BROKEN_DB:g} dB "
+                 f"from {nominal:g} dBOhm, so lf_peak_db is not printed")
+        del figures["lf_peak_db"]
+    return figures
 
 
 def kind_noise(directory, options):
@@ -759,6 +781,15 @@ def kind_loop(directory, options):
 
 
 def kind_dc(directory, options):
+    window = None
+    if options.window:
+        node, reference, tolerance = (options.window.split(":") + ["", "", ""])[:3]
+        try:
+            window = (node, reference, float(tolerance))
+        except ValueError:
+            raise MeasureError(f"--window takes NODE:REFERENCE:VOLTS, not '{options.window}'") from None
+        if not node or not reference:
+            raise MeasureError(f"--window takes NODE:REFERENCE:VOLTS, not '{options.window}'")
     figures = {}
     slowest, slowest_name = 0.0, None
     for entry in ["dc.txt="] + (options.also or []):
@@ -767,7 +798,7 @@ def kind_dc(directory, options):
             raise MeasureError(f"--also takes FILE=PREFIX, not '{entry}'")
         table = read_table(os.path.join(directory, name), "time")
         run = measure_dc(table.scale, table.column("i(vdd)"), node_columns(table),
-                         require(options, "vdd"), require(options, "t_ramp"))
+                         require(options, "vdd"), require(options, "t_ramp"), window)
         figures.update({prefix + key: value for key, value in run.items()})
         if slowest_name is None or run["settle_us"] > slowest:
             slowest, slowest_name = run["settle_us"], name
@@ -802,12 +833,15 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(KINDS))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--t0", type=float, help="step start (s)")
+    parser.add_argument("--nominal", type=float, help="ac: nominal transimpedance (dBOhm)")
     parser.add_argument("--freq", type=float, help="sine frequency (Hz)")
     parser.add_argument("--periods", type=float, default=20, help="periods fitted")
     parser.add_argument("--nodes", metavar="FILE",
                         help="sine: node voltages over the fitted window, in the run folder")
     parser.add_argument("--vdd", type=float, help="supply voltage (V, default: $SIGNOFF_VDD)")
     parser.add_argument("--t-ramp", type=float, help="end of the supply ramp (s)")
+    parser.add_argument("--window", metavar="NODE:REFERENCE:VOLTS",
+                        help="dc: NODE must end within VOLTS of REFERENCE for the run to count as started")
     parser.add_argument("--also", action="append", metavar="FILE=PREFIX",
                         help="dc: another run in the same folder, its figures prefixed")
     options = parser.parse_args(argv)

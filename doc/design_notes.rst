@@ -180,7 +180,7 @@ The first overload run stopped 60 us after the pulse, and the 100 kOhm range was
 How start-up is measured
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``startup_us`` is the worst of the three runs' ``settle_us``, the time after the ramp until every saved node stays within 1 mV of its last sample. A node that drifts slowly stays within 1 mV of its last sample although it is far from its real final level, which is what a millisecond tail through the follower's pseudo-resistor looks like in a 300 us run. A node whose slope over the last 20 % of the run would move it by more than 1 mV over another run of the same length therefore counts as unsettled for the whole run. At typical, vd, vsa, vg and the idle vsb still drift by 0.04 to 0.13 mV/us at 300 us with 0 and 1 nA, and dc_gate by 0.016 mV/us with 1 uA, so ``startup_us`` reads 299 us.
+``startup_us`` is the worst of the three runs' ``settle_us``, the time after the ramp until every saved node stays within 1 mV of its last sample. A node that drifts slowly stays within 1 mV of its last sample although it is far from its real final level, which is what a millisecond tail through the follower's pseudo-resistor looks like in a 300 us run. A node whose slope over the last 20 % of the run would move it by more than 1 mV over another run of the same length therefore counts as unsettled for the whole run. A node that settles at a dead state would pass that test, so a run also counts as unsettled when vd ends more than 0.1 V from ``bias_vd`` (the ``--window`` option of the ``dc`` measurement). At typical, vd, vsa, vg and the idle vsb still drift by 0.04 to 0.13 mV/us at 300 us with 0 and 1 nA, and with 1 uA vd ends at 13 mV, because the first-cut servo never takes that current over (R26 of the review). ``startup_us`` therefore reads 299 us.
 
 Results at typical
 ~~~~~~~~~~~~~~~~~~
@@ -195,7 +195,7 @@ Results at typical
    * - ``lf_peak_10k``
      - at most 1 dB
      - 14.1 dB, near 4 kHz
-     - 19.3 (slow_cold), 23.4 (slow_hot), 12.5 (fast_cold) dB
+     - 19.3 (slow_cold), 23.4 (slow_hot), 12.5 (fast_cold) dB, left out at fast_hot
    * - ``lf_peak_100k``
      - at most 1 dB
      - 1.31 dB
@@ -222,14 +222,14 @@ Results at typical
      - not run
    * - ``startup``
      - at most 100 us
-     - 299 us, not settled in the run
+     - 299 us, not started in the run
      - not run
    * - ``startup_mismatch``
      - at most 100 us
      - not run
      - not run
 
-At fast_hot the AC figures read -48.6 and -50.4 dB because the mid-band level itself is broken there (45.7 and 70.4 dBOhm). The ``zt`` rows catch that corner, and the ``lf_peak`` rows are not meant to. In ``dcstep`` the first-cut servo loses vd on the ramp up near 10 nA, as R19 of the review describes. The probes read -1.2 dB at 10 nA and -18 dB at 20 nA. vd then stays near 14 mV, in rises to 2.03 V, and the probes read about -43 to -47 dB until 35 us after the ramp has come back to zero, when the core starts to cycle. The loop benches now take their wiring from ``benches/tia_open_vd.spice`` and ``benches/tia_open_gate.spice``. They give the same figures as before at typical (58.2 deg for ``loop10k`` and 54.9 deg for ``loop100k`` at 0.4 pF, 55.8 deg for ``servo`` at 1 nA).
+At fast_hot the mid-band level itself is broken (45.7 and 70.4 dBOhm), and the peak below the band then reads -48.6 and -50.4 dB, which would pass its row. The ``ac`` measurement therefore leaves ``lf_peak_db`` out when the 2 MHz level is more than 6 dB from the nominal that the bench passes (``--nominal 80`` or ``100``), so the row fails as not measured there. In ``dcstep`` the first-cut servo loses vd on the ramp up near 10 nA, as R19 of the review describes. The probes read -1.2 dB at 10 nA and -18 dB at 20 nA. vd then stays near 14 mV, in rises to 2.03 V, and the probes read about -43 to -47 dB until 35 us after the ramp has come back to zero, when the core starts to cycle. The loop benches now take their wiring from ``benches/tia_open_vd.spice`` and ``benches/tia_open_gate.spice``. They give the same figures as before at typical (58.2 deg for ``loop10k`` and 54.9 deg for ``loop100k`` at 0.4 pF, 55.8 deg for ``servo`` at 1 nA).
 
 Node swings at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -901,6 +901,38 @@ def test_dc_late_drift_is_not_settled(creep, unsettled):
         assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.01)
 
 
+def window_run(tmp_path, offset):
+    time, columns = settling_run(1e-6)
+    columns["v(xdut.bias_vd)"] = np.clip(time / 1e-6, 0, 1) * 0.6 - offset
+    write_table(tmp_path / "dc.txt", "time", time, columns)
+
+
+@pytest.mark.parametrize("offset, started", [(0.05, True), (-0.08, True), (0.12, False), (-0.3, False)])
+def test_dc_window_marks_a_dead_start(tmp_path, monkeypatch, offset, started):
+    window_run(tmp_path, offset)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6",
+                     "--window", "xdut.vd:xdut.bias_vd:0.1")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    expected = math.log(50) if started else 39
+    assert figures["startup_us"] == pytest.approx(expected, abs=0.01)
+    assert ("has not started" in result.stderr) != started
+
+
+@pytest.mark.parametrize("window, message", [
+    ("xdut.vd:xdut.missing:0.1", "no v(xdut.missing) column"),
+    ("xdut.vd:xdut.bias_vd", "NODE:REFERENCE:VOLTS"),
+    ("xdut.vd:xdut.bias_vd:wide", "NODE:REFERENCE:VOLTS"),
+])
+def test_dc_window_bad(tmp_path, monkeypatch, window, message):
+    window_run(tmp_path, 0)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    result = run_cli("dc", "--dir", str(tmp_path), "--t-ramp", "1e-6", "--window", window)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 def test_dc_startup_needs_every_run(tmp_path, monkeypatch):
     time, columns = settling_run(1e-6)
     write_table(tmp_path / "dc.txt", "time", time, columns)
@@ -917,11 +949,32 @@ def test_cli_prints_figures(tmp_path):
     frequency = decades(100, 2e9, 20)
     write_table(tmp_path / "ac.txt", "frequency", frequency,
                 {"v(out)": 1e4 / (1 + 1j * frequency / 200e6)})
-    result = run_cli("ac", "--dir", str(tmp_path))
+    result = run_cli("ac", "--dir", str(tmp_path), "--nominal", "80")
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert set(figures) == {"zt_dbohm", "bw_mhz", "ripple_db", "peak_db", "lf_peak_db"}
     assert figures["zt_dbohm"] == pytest.approx(80, abs=0.001)
+
+
+@pytest.mark.parametrize("nominal, printed", [(80, True), (100, False), (74.5, True), (73.5, False)])
+def test_cli_ac_leaves_out_peak_of_broken_amplifier(tmp_path, nominal, printed):
+    frequency = decades(100, 2e9, 20)
+    write_table(tmp_path / "ac.txt", "frequency", frequency,
+                {"v(out)": 1e4 / (1 + 1j * frequency / 200e6)})
+    result = run_cli("ac", "--dir", str(tmp_path), "--nominal", str(nominal))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert ("lf_peak_db" in figures) == printed
+    assert figures["zt_dbohm"] == pytest.approx(80, abs=0.001)
+
+
+def test_cli_ac_needs_nominal(tmp_path):
+    frequency = decades(100, 2e9, 20)
+    write_table(tmp_path / "ac.txt", "frequency", frequency,
+                {"v(out)": 1e4 / (1 + 1j * frequency / 200e6)})
+    result = run_cli("ac", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "--nominal" in result.stderr
 
 
 @pytest.mark.parametrize("kind, folder, message", [
