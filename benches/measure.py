@@ -528,8 +528,8 @@ def measure_recover(time, voltage, probe, disturbance, high_gain, vdd):
     for rise, transimpedance, error in reference:
         if abs(error) > RECOVERY_DB:
             raise MeasureError(
-                f"probe at {rise * 1e6:.4g} us, before any disturbance, reads {error:+.2f} dB: "
-                "the amplifier is not working")
+                f"probe at {rise * 1e6:.4g} us, before any disturbance, reads {error:+.2f} dB, "
+                f"outside the {RECOVERY_DB:g} dB that recovery is judged by")
     polarity = {transimpedance > 0 for _, transimpedance, _ in reference}
     if len(polarity) > 1:
         raise MeasureError("probes before the first disturbance have both output polarities")

@@ -166,7 +166,9 @@ These benches check the servo, start-up and overload behaviour that the third re
      - ``recover_us``, ``in_min_v``, ``in_max_v``, ``in_headroom_v``
      - 46 s for each range
 
-The run times are those of one ngspice process on this machine. The other corners of ``dc``, ``dcstep`` and ``overload`` were not run, so their times there are not known.
+The run times are those of one ngspice process on this machine. ``dcstep`` took 1 min 35 s at slow_cold, 1 min 38 s at slow_hot, 2 min 11 s at fast_cold and 2 min 16 s at fast_hot. ``dc`` was not run at the other corners, so its times there are not known.
+
+At slow_hot, fast_cold and fast_hot the probes before the first disturbance already read more than 1 dB off (+1.4 dB at slow_hot, where the 10 kOhm range also reads 81.1 dBOhm in ``ac10k``, and a core that cycles at fast_cold and fast_hot), and slow_cold is dead after its power-up. The ``recover`` measurement refuses those runs, so they give no figure at all, including the levels of ``in``.
 
 How recovery is measured
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,29 +209,29 @@ Results at typical
    * - ``dcstep_recovery``
      - at most 50 us
      - not recovered in any window (99.2 us, a lower bound)
-     - not run
+     - refused, probes off before the ramp
    * - ``overload_recovery``
      - at most 20 us
      - 105 us (10 kOhm), 51 us (100 kOhm)
-     - not run
+     - slow_hot 100 kOhm not recovered in 150 us, the others refused
    * - ``overload_input_low``
      - in at least -0.3 V
      - 0.460 V in both ranges
-     - not run
+     - slow_hot 100 kOhm 0.480 V, the others refused
    * - ``overload_input_high``
      - in at most VDD + 0.3 V
      - 2.20 V at 10 kOhm, 0.68 V at 100 kOhm
-     - not run
+     - slow_hot 100 kOhm 0.70 V, the others refused
    * - ``startup``
      - at most 100 us
      - 299 us, not started in the run
      - not run
    * - ``startup_mismatch``
      - at most 100 us
-     - not run
+     - 299 us in all 16 samples
      - not run
 
-At fast_hot the mid-band level itself is broken (45.7 and 70.4 dBOhm), and the peak below the band then reads -48.6 and -50.4 dB, which would pass its row. The ``ac`` measurement therefore leaves ``lf_peak_db`` out when the 2 MHz level is more than 6 dB from the nominal that the bench passes (``--nominal 80`` or ``100``), so the row fails as not measured there. In ``dcstep`` the first-cut servo loses vd on the ramp up near 10 nA, as R19 of the review describes. The probes read -1.2 dB at 10 nA and -18 dB at 20 nA. vd then stays near 14 mV, in rises to 2.03 V, and the probes read about -43 to -47 dB until 35 us after the ramp has come back to zero, when the core starts to cycle. The loop benches now take their wiring from ``benches/tia_open_vd.spice`` and ``benches/tia_open_gate.spice``. They give the same figures as before at typical (58.2 deg for ``loop10k`` and 54.9 deg for ``loop100k`` at 0.4 pF, 55.8 deg for ``servo`` at 1 nA).
+At fast_hot the mid-band level itself is broken (45.7 and 70.4 dBOhm), and the peak below the band then reads -48.6 and -50.4 dB, which would pass its row. The ``ac`` measurement therefore leaves ``lf_peak_db`` out when the 2 MHz level is more than 6 dB from the nominal that the bench passes (``--nominal 80`` or ``100``), so the row fails as not measured there. In ``dcstep`` the first-cut servo loses vd on the ramp up near 10 nA, as R19 of the review describes. The probes read -1.2 dB at 10 nA and -18 dB at 20 nA. vd then stays near 14 mV, in rises to 2.03 V, and the probes read about -43 to -47 dB until 35 us after the ramp has come back to zero, when the core starts to cycle. Under mismatch at typical (16 samples), only samples 4, 11 and 15 end the 1 nA run with vd within 0.1 V of ``bias_vd``. The others end between 0.02 and 1.2 V, and 12 of them never set ``ready``. With 1 uA, vd ends near 13 mV in every sample. ``output_dc_sigma`` still reads 4.5 mV in the same runs, because ``out`` follows vo, which the core's state hardly moves. The loop benches now take their wiring from ``benches/tia_open_vd.spice`` and ``benches/tia_open_gate.spice``. They give the same figures as before at typical (58.2 deg for ``loop10k`` and 54.9 deg for ``loop100k`` at 0.4 pF, 55.8 deg for ``servo`` at 1 nA).
 
 Node swings at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~

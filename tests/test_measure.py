@@ -573,7 +573,7 @@ def test_recover_ramp_with_tiny_steps_is_one_disturbance():
 
 def test_recover_dead_amplifier():
     time, voltage, probe, idist, high_gain, _ = recover_run(RAMP_AND_STEP, [])
-    with pytest.raises(measure.MeasureError, match="not working"):
+    with pytest.raises(measure.MeasureError, match="before any disturbance, reads -240"):
         measure.measure_recover(time, np.full(time.size, 0.6), probe, idist, high_gain, 1.2)
 
 
