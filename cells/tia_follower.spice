@@ -54,14 +54,15 @@ xgate_hold_a gate_mid_a high_gain vgref vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgate_up_a pull_mid_a high_gain_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xgate_off_a gate_follower_a high_gain_b pull_mid_a vdd sg13_lv_pmos w=12u l=0.13u ng=1 $ about 2 kOhm with the upper device
 xpull_hold_a pull_mid_a high_gain_b vgref vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm2a vo gate_follower_a vsa vsa sg13_lv_pmos w=300u l=0.13u ng=30 $ about 1 uA/um at 0.3 mA, own well
+xm2a vo gate_follower_a vsa vsa sg13_lv_pmos w=300u l=0.13u ng=30 $ about 1.1 uA/um at 0.34 mA, own well
 * hold the idle capacitor node at its working level
 xnode_hold_a vsa high_gain_b vsref vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ only has to beat the off-source leakage
 xm5ca vsa cascode_a casa vdd sg13_lv_pmos w=600u l=0.5u ng=30 $ 0.5 uA/um, weak inversion
-xm5a casa gate_a vdd vdd sg13_lv_pmos w=1144u l=4u ng=52 $ 13 long source units, near 0.3 mA
+xm5a casa gate_a vdd vdd sg13_lv_pmos w=1232u l=4u ng=56 $ 14 long source units, near 0.34 mA
 xtgan gate_a high_gain_b source_gate vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtgap gate_a high_gain source_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xoffa gate_a high_gain_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pulls the gate to vdd in the 100 kOhm range
+xcas_hold_a casa high_gain_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ defines casa while both source devices are off
 * Cgd of M5a carries the casa swing into its gate, which turns into a source conductance where the gate is capacitive.
 xgate_cap_a gate_a vdd cap_cmim w=200u l=200u $ 60 pF, with the switch a 0.3 MHz filter on the mirror noise
 
@@ -80,13 +81,14 @@ xgate_hold_b gate_mid_b high_gain_b vgref vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgate_up_b pull_mid_b high_gain vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xgate_off_b gate_follower_b high_gain pull_mid_b vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xpull_hold_b pull_mid_b high_gain vgref vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm2b vo gate_follower_b vsbp vsbp sg13_lv_pmos w=120u l=0.13u ng=12 $ 2.4 uA/um at 0.29 mA, small Cgd on vg
+xm2b vo gate_follower_b vsbp vsbp sg13_lv_pmos w=120u l=0.13u ng=12 $ 2.2 uA/um at 0.27 mA, small Cgd on vg
 xnode_hold_b vsbp high_gain vsref vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm5cb vsbp cascode_b casb vdd sg13_lv_pmos w=480u l=0.5u ng=24 $ as M5Ca
-xm5b casb gate_b vdd vdd sg13_lv_pmos w=1056u l=4u ng=48 $ 12 long source units, near 0.29 mA
+xm5b casb gate_b vdd vdd sg13_lv_pmos w=968u l=4u ng=44 $ 11 long source units, near 0.27 mA
 xtgbn gate_b high_gain source_gate vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtgbp gate_b high_gain_b source_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xoffb gate_b high_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pulls the gate to vdd in the 10 kOhm range
+xcas_hold_b casb high_gain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xgate_cap_b gate_b vdd cap_cmim w=141u l=141u $ 30 pF, filters the mirror noise
 xrsb vsbp vsb vss rppd w=2u l=3.6u b=0 $ 0.5 kOhm, pole with C1b near 5 MHz
 xcsb vsbp vsb cap_cmim w=60.5u l=60.5u $ 5.5 pF, its zero near 55 MHz cancels the core pole of the 100 kOhm loop
