@@ -227,7 +227,7 @@ The two 30 um series switches of the active gate, with their gates at vdd, tunne
 Operating point fell back to a transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF.
+In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF. At fast_cold the same bench fell back once more, because the bottom plate of Ccomp floats behind its open switch in the 100 kOhm range. A long NMOS of about 1 MOhm now holds it at vss, and ``loop100k`` at fast_cold reads 64.0 deg at 0.4 pF and 73.1 deg at 1.0 pF (signoff).
 
 Compensation
 ~~~~~~~~~~~~
