@@ -117,7 +117,7 @@ xcwi in vss cparasitic c=10f
 xrz vd ccomp_t vss rppd w=2u l=4.0u b=0 $ 550 Ohm, plus the switch near 590 Ohm
 xccomp ccomp_t ccomp_b cap_cmim w=53.5u l=53.5u $ 4.3 pF, 10 kOhm loop crossover near 170 MHz
 xmsw ccomp_b comp_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 Ohm on
-xccomp_keep ccomp_b vdd vss vss sg13_lv_nmos w=1u l=10u ng=1 $ defines ccomp_b in the 100 kOhm range, near 1 MOhm
+xccomp_keep ccomp_b vdd vss vss sg13_lv_nmos w=1u l=10u ng=1 $ about 40 kOhm, holds ccomp_b and damps the 100 kOhm loop through Ccomp
 xpinv comp_pre high_gain vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xninv comp_pre high_gain vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xrinv comp_pre comp_on vss rppd w=1u l=77u b=0 $ 20 kOhm slows the gate edge to a few ns

@@ -21,15 +21,15 @@ xc1a_9 vsa vss cap_cmim w=26.17u l=26.17u
 xc2b_1 in vsb cap_cmim w=8.2u l=8.2u $ 0.1 pF unit, C2b 0.3 pF
 xc2b_2 in vsb cap_cmim w=8.2u l=8.2u
 xc2b_3 in vsb cap_cmim w=8.2u l=8.2u
-xc1b_1 vsb vss cap_cmim w=50.35u l=50.35u $ 3.81 pF, C1b 34.3 pF centres 100 dBOhm with R2 of 1 kOhm
-xc1b_2 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_3 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_4 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_5 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_6 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_7 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_8 vsb vss cap_cmim w=50.35u l=50.35u
-xc1b_9 vsb vss cap_cmim w=50.35u l=50.35u
+xc1b_1 vsb vss cap_cmim w=50.57u l=50.57u $ 3.84 pF, C1b 34.6 pF centres 100 dBOhm with R2 of 1 kOhm
+xc1b_2 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_3 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_4 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_5 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_6 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_7 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_8 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_9 vsb vss cap_cmim w=50.57u l=50.57u
 
 * estimate wiring
 xinw in vss cparasitic c=20f

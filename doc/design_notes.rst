@@ -166,7 +166,7 @@ Values changed from the plan
      - R2 (C1a + C2a) near 10.8 ns halves the ramp that the source conductance puts on a step
    * - C2b, C1b, RSb
      - 0.3 pF, 60 pF, 0.4 kOhm or less
-     - 0.3 pF, 34.3 pF, 0.5 kOhm with 5.5 pF across it
+     - 0.3 pF, 34.6 pF, 0.5 kOhm with 5.5 pF across it
      - RSb/R2 of 0.49, the capacitor's zero near 55 MHz cancels the core pole
    * - Ccomp
      - about 2 pF
@@ -227,14 +227,14 @@ The two 30 um series switches of the active gate, with their gates at vdd, tunne
 Operating point fell back to a transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF. At fast_cold the same bench fell back once more, because the bottom plate of Ccomp floats behind its open switch in the 100 kOhm range. A long NMOS of about 1 MOhm now holds it at vss, and ``loop100k`` at fast_cold reads 64.0 deg at 0.4 pF and 73.1 deg at 1.0 pF (signoff).
+In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF. At fast_cold the same bench fell back once more, because the bottom plate of Ccomp floats behind its open switch in the 100 kOhm range. A long NMOS of about 40 kOhm now holds it at vss, and ``loop100k`` at fast_cold reads 64.0 deg at 0.4 pF and 73.1 deg at 1.0 pF (signoff). In the 100 kOhm range that NMOS leaves Ccomp at vd behind 40 kOhm, which lowers the core gain above 1 MHz by about 10 % and damps the loop. It was kept for that: rppd instead of the NMOS gave 0.13 to 0.68 dB of ripple for 40 kOhm and 0.24 to 0.42 dB for 20 kOhm, the NMOS 0.16 to 0.45 dB, and no path 0.53 to 1.18 dB (harness, typical 0.7 pF, slow_hot 0.7 pF and fast_cold 0.4 pF).
 
 Compensation
 ~~~~~~~~~~~~
 
 The 10 kOhm loop keeps 56 to 61 deg at 0.4 pF at every corner with the phase nearly flat from 150 to 500 MHz, so the overshoot is set by the peaking more than by the margin. A series resistor with Ccomp was swept from 0.36 to 0.8 kOhm (harness, fast_cold 0.4 pF and slow_hot 1.0 pF): 0.68 kOhm gave 179 MHz at slow_hot with 1.0 pF and 0.42 dB of peaking at fast_cold with 0.4 pF. Ccomp was then swept from 3.6 to 4.5 pF for the overshoot at fast_hot with 0.4 pF (harness): 11.0, 10.0, 9.4 and 8.7 % for 3.6, 3.85, 4.0 and 4.5 pF. With 4.3 pF, 0.55 kOhm and follower a at 14 units, the overshoot is 6.2 to 8.8 % over the corners and photodiodes (harness), and the bandwidth at slow_hot with 1.0 pF is 165.8 MHz (harness) and 165.4 MHz (signoff ``ac10k``).
 
-The 100 kOhm loop is dominated by RSb with C1b near 5 MHz, and its second pole is the core pole. The follower side of vd measures 0.29 pF at 1 MHz and 0.38 pF at 50 MHz in the 100 kOhm range (harness, typical, Tian probe current), of which 0.1 pF is the estimated bottom plate of CC. The two 500 kOhm rppd loads of the first-cut servo add an estimated 0.27 pF of area capacitance on the core side (``tia_servo``), and removing them raised the margin from 44 to 51 deg at an earlier step (harness). The core pole therefore sits near 45 MHz, not 95 MHz. Csb across RSb places a zero on it, which gives 57 to 62 deg at 0.4 pF and 0.2 to 0.7 dB of ripple over the corners (harness).
+The 100 kOhm loop is dominated by RSb with C1b near 5 MHz, and its second pole is the core pole. The follower side of vd measures 0.29 pF at 1 MHz and 0.38 pF at 50 MHz in the 100 kOhm range (harness, typical, Tian probe current), of which 0.1 pF is the estimated bottom plate of CC. The two 500 kOhm rppd loads of the first-cut servo add an estimated 0.27 pF of area capacitance on the core side (``tia_servo``), and removing them raised the margin from 44 to 51 deg at an earlier step (harness). The core pole therefore sits near 45 MHz, not 95 MHz. Csb across RSb places a zero on it, and with the Ccomp holder below the 100 kOhm range keeps 63 to 69 deg at 0.4 pF and 0.16 to 0.39 dB of ripple over the corners (harness).
 
 Gate capacitance of the wide followers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -250,7 +250,7 @@ At full scale the follower current swings by about +-50 %, because without a sin
 - An L = 0.5 um buffer device for a lower Vgs (0.05 V): 1.56 %, with the 10 kOhm bandwidth at slow_hot down to 152 MHz.
 - A wider M2a (450 um): 2.21 %.
 
-In the 100 kOhm range, RSb of 0.45 kOhm with a 160 um M2b reached 0.97 % but raised the ripple to 1.21 dB, and follower b at 11 instead of 12 units reached 0.78 %, which was kept. A linear 10 kOhm range at 37.5 MHz needs either a follower current well above twice the signal current, which vo and the buffer cannot accept at 1.14 V, or more loop gain at the harmonics.
+In the 100 kOhm range, RSb of 0.45 kOhm with a 160 um M2b reached 0.97 % but raised the ripple to 1.21 dB, and follower b at 11 instead of 12 units reached 0.78 %, which was kept (0.79 % with the final Ccomp holder). A linear 10 kOhm range at 37.5 MHz needs either a follower current well above twice the signal current, which vo and the buffer cannot accept at 1.14 V, or more loop gain at the harmonics.
 
 Note that the sine of the ``linear10k`` and ``linear100k`` benches starts at zero phase, which leaves a charge of I/omega on C2 that the servo removes only over microseconds: 64 mV at vsa and 80 mV at vsb. At slow_cold this costs less than 0.1 % (harness, compared with a start that cancels the charge). At typical, where the capacitor nodes sit closer to vo, it drives M2b out of saturation (4.4 % at an earlier step, harness). The signoff benches at typical read 4.34 % (``linear10k``) and 1.67 % (``linear100k``).
 
