@@ -227,7 +227,7 @@ The two 30 um series switches of the active gate, with their gates at vdd, tunne
 Operating point fell back to a transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF. At fast_cold the same bench fell back once more, because the bottom plate of Ccomp floats behind its open switch in the 100 kOhm range. A long NMOS of about 40 kOhm now holds it at vss, and ``loop100k`` at fast_cold reads 64.0 deg at 0.4 pF and 73.1 deg at 1.0 pF (signoff). In the 100 kOhm range that NMOS leaves Ccomp at vd behind 40 kOhm, which lowers the core gain above 1 MHz by about 10 % and damps the loop. It was kept for that: rppd instead of the NMOS gave 0.13 to 0.68 dB of ripple for 40 kOhm and 0.24 to 0.42 dB for 20 kOhm, the NMOS 0.16 to 0.45 dB, and no path 0.53 to 1.18 dB (harness, typical 0.7 pF, slow_hot 0.7 pF and fast_cold 0.4 pF).
+In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF (signoff, typical, before the Ccomp holder below; 64.6 and 73.3 deg with it). At fast_cold the same bench fell back once more, because the bottom plate of Ccomp floats behind its open switch in the 100 kOhm range. A long NMOS of about 40 kOhm now holds it at vss, and ``loop100k`` at fast_cold reads 64.0 deg at 0.4 pF and 73.1 deg at 1.0 pF (signoff). In the 100 kOhm range that NMOS leaves Ccomp at vd behind 40 kOhm, which lowers the core gain above 1 MHz by about 10 % and damps the loop. It was kept for that: rppd instead of the NMOS gave 0.13 to 0.68 dB of ripple for 40 kOhm and 0.24 to 0.42 dB for 20 kOhm, the NMOS 0.16 to 0.45 dB, and no path 0.53 to 1.18 dB (harness, typical 0.7 pF, slow_hot 0.7 pF and fast_cold 0.4 pF).
 
 Compensation
 ~~~~~~~~~~~~
