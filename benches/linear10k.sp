@@ -11,8 +11,9 @@ vrange range 0 0
 rrange range high_gain 1k
 
 * Photodiode with a zero-mean sine
+* A cosine start leaves no mean charge on C2, where a sine start would leave I/w on it.
 xpd pd in photodiode cpd={cpd}
-isig 0 pd sin(0 {isine} {fsine} {tsine})
+isig 0 pd sin(0 {isine} {fsine} {tsine} 0 90)
 xdut vdd 0 in out iref high_gain tia
 cload out 0 0.5p
 
