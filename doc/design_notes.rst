@@ -308,198 +308,3 @@ Crossings
      - only the temperature changes
 
 The design has no HBT, so hbt only follows the MOS corner. Only ``ac10k`` at ``slow_cold_fast_passives`` was run. It reads 36.3 dBOhm, because the servo leaves vd at VDD (in at 0.18 V) on an operating point that ngspice reached only by its transient fallback. The rest of the crossings run was not done.
-
-Signal paths, third revision
-----------------------------
-
-These notes cover the rework of both signal paths (``tia_follower``, ``tia_feedback``, ``tia_core_amp``, ``tia_buffer`` and the follower lines of ``tia_bias``). Figures are from the schematic. "Harness" runs replace ``tia_servo`` and ``tia_input_sink`` by an ideal integrator that holds vd at ``bias_vd`` below 1 Hz and sets ``in`` through 1 MOhm; they let every corner be studied while the servo is rebuilt. "Signoff" runs are ``signoff sim`` on ``signoff/tia.toml`` with the servo of this branch.
-
-Values changed from the plan
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Element
-     - Plan
-     - This revision
-     - Reason
-   * - R2
-     - about 500 Ohm
-     - 1.03 kOhm (rppd 2 um by 7.7 um)
-     - gives the same gm2 R2 without the sink, at half the follower current
-   * - I(M2a), sink beside R2
-     - 1.2 mA, 0.6 mA
-     - about 0.34 mA (14 source units), no sink
-     - the sink is not linear over the vo swing (below)
-   * - I(M2b)
-     - about 0.6 mA
-     - about 0.27 mA (11 units)
-     - leaves M2b drain headroom at the bottom of the 100 kOhm swing
-   * - C2a, C1a
-     - 0.5 pF, 9.5 pF
-     - 1.0 pF, 9.3 pF
-     - R2 (C1a + C2a) near 10.8 ns halves the ramp that the source conductance puts on a step
-   * - C2b, C1b, RSb
-     - 0.3 pF, 60 pF, 0.4 kOhm or less
-     - 0.3 pF, 34.6 pF, 0.5 kOhm with 5.5 pF across it
-     - RSb/R2 of 0.49, the capacitor's zero near 55 MHz cancels the core pole
-   * - Ccomp
-     - about 2 pF
-     - 4.3 pF with 0.55 kOhm in series
-     - the zero near 60 MHz takes back the phase of follower a
-   * - Load at vd
-     - R1 and M3, 0.2 mA or more at slow_cold
-     - R1 (2 I_track) and M3 (3 I_track), bleed cut to 19 I_track
-     - 0.2 mA at slow_cold, M1 keeps 24 I_track
-   * - Follower sources
-     - M5 L = 2 um, shared cascode line
-     - M5 L = 4 um with 60 pF (a) and 30 pF (b) on its gate, cascode gate driven by a local NMOS follower of 0.2 mA in each path
-     - source conductance and line coupling, below
-   * - Idle path
-     - keep-alive current, source switched off
-     - gate switched to vdd through a T-switch, capacitor node held at ``vsref``, source and cascode gate off
-     - below
-   * - Buffer
-     - Mb in weak inversion at 0.2 mA
-     - Mb 320 um at 0.1 mA, five 20 um by 2 um source units
-     - out must stay 0.2 V below vdd at the top of the swing
-   * - M22B current
-     - 0.45 uA
-     - 3 uA
-     - M22 must absorb the gate leakage of the switches at 85 C
-
-A sink beside R2 is not linear
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At 0.15 to 0.45 V of drain voltage an sg13_lv_nmos has an Early voltage I/gds of 1.2 to 2.3 V at L = 2 um and 1.3 to 3.2 V at L = 4 um (harness, typical and slow_cold). A 0.6 mA sink at vo is then a 2 to 4 kOhm conductance beside R2, 15 to 25 % of R2, whose value doubles across the output swing. Its second-order current is about 2 % of the signal, and vo has no room below it for a cascode. The sink was left out. Follower a instead runs at about 0.34 mA into 1.03 kOhm, which keeps vo near 0.33 V and gives the same gm2 R2 as 0.6 mA into 500 Ohm. Its pole gm2a/(2 pi (C1a + C2a)) is then near 110 MHz, below the crossover, and the series resistor of Ccomp places a zero on it.
-
-A cascoded source at 1.2 mA has no output resistance left
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With 0.35 V between vdd and the top of the capacitor-node swing, a cascoded PMOS source of 1.2 mA has an output conductance of 18 to 25 uS at slow_cold, and 3 to 6 uS with 0.45 V (harness). At 0.3 mA and 0.46 V of headroom it is 1.5 uS at 10 kHz. A source conductance G at the capacitor node adds a ramp of G t/(C1 + C2) to the step response, which is why C1a + C2a was raised to 10.8 pF.
-
-Source conductance rose above 1 MHz
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The in-situ conductance of source a rose from 0.63 uS at 10 kHz to 1.7 uS at 10 MHz at typical (harness). Cgd of M5a couples the small swing of casa into its gate, and where the gate node is capacitive this coupling becomes a real conductance of about gm5 (Cgd5/Cgate) (v_casa/v_vsa). A gate node of M5 with 60 pF of MIM beside the gate capacitance of an L = 4 um M5 holds it near 1.1 uS at typical and 2.1 uS at slow_cold. The 1 % settling now takes 7 to 14.4 ns at every corner and photodiode (harness), and 8.5 to 9.7 ns at typical (signoff ``step10k``), against 28 to 70 ns in the first cut.
-
-The idle follower disturbed the active range
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Three forms were met (harness, typical unless named):
-
-- With 5 uA of keep-alive current and its gate at vgref, the idle follower passed the vo swing, coupled through its Cgd into its gate, back into vo. The 100 kOhm range rose by 0.4 dB at 5 MHz and 1 dB at 30 MHz, ripple 1.29 dB. Without keep-alive current the ripple was 0.47 dB.
-- Without keep-alive current, and with the gate at vgref, the idle M2a at fast_hot conducted about 7 uA at Vds near zero and tied its capacitor node to vo through about 4 kOhm. C2a then fed vo back to the input below about 4 MHz, and the 100 kOhm range read 103 dBOhm with 6.7 dB of ripple.
-- With the gate pulled to vdd by a weak long PMOS, the idle gate followed vo through Cgd, moved the idle capacitor node, and C2a carried that into the input: 2.6 dB of ripple at 0.4 pF against 1.0 dB with a stiff pull-up.
-
-The idle follower's gate is now switched to vdd through about 2 kOhm, the idle capacitor node is held at ``vsref`` (its working level, so a range change does not step it), and the idle source and its cascode gate are both off. The idle follower can no longer conduct, so R28 is met by construction. The series gate switch and the pull-up are each split in two with their midpoints held at vgref, because an off switch with 1 V across it leaks tens of nA into vg at 85 C.
-
-Gate leakage into vg at 85 C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The two 30 um series switches of the active gate, with their gates at vdd, tunnel about 0.77 nA from each terminal at fast_hot (harness, device currents at the operating point). M22, biased at 0.45 uA through M22B, saturates near 0.1 nA, so vg rose by 0.2 V. M22B now runs at 3 uA, and vg sits 74 mV above vgref at fast_hot and 13 mV at typical. The CC with M22 corner moves to about 0.4 kHz.
-
-Operating point fell back to a transient
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the idle path both source devices are off, which left the node between them defined by leakage alone. The operating point of ``loop100k`` then failed and ngspice fell back to a transient operating point, which gave 88 deg of margin (signoff, typical). A small PMOS now holds that node at vdd while the path is idle. ``loop100k`` then converges directly and reads 58.8 deg at 0.4 pF and 67.5 deg at 1.0 pF (signoff, typical, before the Ccomp holder below; 64.6 and 73.3 deg with it). At fast_cold the same bench fell back once more, because the bottom plate of Ccomp floats behind its open switch in the 100 kOhm range. A long NMOS of about 40 kOhm now holds it at vss, and ``loop100k`` at fast_cold reads 64.0 deg at 0.4 pF and 73.1 deg at 1.0 pF (signoff). In the 100 kOhm range that NMOS leaves Ccomp at vd behind 40 kOhm, which lowers the core gain above 1 MHz by about 10 % and damps the loop. It was kept for that: rppd instead of the NMOS gave 0.13 to 0.68 dB of ripple for 40 kOhm and 0.24 to 0.42 dB for 20 kOhm, the NMOS 0.16 to 0.45 dB, and no path 0.53 to 1.18 dB (harness, typical 0.7 pF, slow_hot 0.7 pF and fast_cold 0.4 pF).
-
-Compensation
-~~~~~~~~~~~~
-
-The 10 kOhm loop keeps 56 to 61 deg at 0.4 pF at every corner with the phase nearly flat from 150 to 500 MHz, so the overshoot is set by the peaking more than by the margin. A series resistor with Ccomp was swept from 0.36 to 0.8 kOhm (harness, fast_cold 0.4 pF and slow_hot 1.0 pF): 0.68 kOhm gave 179 MHz at slow_hot with 1.0 pF and 0.42 dB of peaking at fast_cold with 0.4 pF. Ccomp was then swept from 3.6 to 4.5 pF for the overshoot at fast_hot with 0.4 pF (harness): 11.0, 10.0, 9.4 and 8.7 % for 3.6, 3.85, 4.0 and 4.5 pF. With 4.3 pF, 0.55 kOhm and follower a at 14 units, the overshoot is 6.2 to 8.8 % over the corners and photodiodes (harness), and the bandwidth at slow_hot with 1.0 pF is 165.8 MHz (harness) and 165.4 MHz (signoff ``ac10k``).
-
-The 100 kOhm loop is dominated by RSb with C1b near 5 MHz, and its second pole is the core pole. The follower side of vd measures 0.29 pF at 1 MHz and 0.38 pF at 50 MHz in the 100 kOhm range (harness, typical, Tian probe current), of which 0.1 pF is the estimated bottom plate of CC. The two 500 kOhm rppd loads of the first-cut servo add an estimated 0.27 pF of area capacitance on the core side (``tia_servo``), and removing them raised the margin from 44 to 51 deg at an earlier step (harness). The core pole therefore sits near 45 MHz, not 95 MHz. Csb across RSb places a zero on it, and with the Ccomp holder below the 100 kOhm range keeps 63 to 69 deg at 0.4 pF and 0.16 to 0.39 dB of ripple over the corners (harness).
-
-Gate capacitance of the wide followers
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-From the kit's overlap and junction figures (harness device sweep, 0.45 and 0.44 fF/um of gate overlap, 0.17 fF/um of drain junction), the idle 300 um M2a would add about 0.4 pF to vd in the 100 kOhm range through CC (Cgs to its quiet capacitor node, Cgd to vo, which swings opposite to vg), which breaks the 0.35 pF budget on its own. The T-switch removes it. In the 10 kOhm range the active M2a's Cgd sees vo, which grows with frequency, so the follower side of vd rises from 0.42 pF at 10 MHz to 0.95 pF at 150 MHz with a negative conductance of -0.14 mS at 100 MHz (harness). At vo the two followers, the buffer gate and the wiring add an estimated 0.42 pF, so R2 C(vo) places an output pole near 370 MHz that is part of the 10 kOhm bandwidth above.
-
-Linearity stays above 1 % in the 10 kOhm range
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At full scale the follower current swings by about +-50 %, because without a sink the signal current i = vo/R2 is half of the follower's bias current. Its log law then puts a second harmonic of m^2 nUT/4 on vg, and the loop returns only 1/(1 + T) of it, with |1 + T| near 3 at 75 MHz. The 10 kOhm output is 1.54 % off its fitted sine at slow_cold and the 100 kOhm output 0.78 % (harness, with the sine starting at zero phase as in the project benches). The attempts were:
-
-- Follower a at 11, 12, 13, 14 and 15 source units: 3.63, 2.68, 2.02, 1.54 and 2.19 %. At 15 units out reaches 0.99 V and the buffer source leaves saturation.
-- An L = 0.5 um buffer device for a lower Vgs (0.05 V): 1.56 %, with the 10 kOhm bandwidth at slow_hot down to 152 MHz.
-- A wider M2a (450 um): 2.21 %.
-
-In the 100 kOhm range, RSb of 0.45 kOhm with a 160 um M2b reached 0.97 % but raised the ripple to 1.21 dB, and follower b at 11 instead of 12 units reached 0.78 %, which was kept (0.79 % with the final Ccomp holder). A linear 10 kOhm range at 37.5 MHz needs either a follower current well above twice the signal current, which vo and the buffer cannot accept at 1.14 V, or more loop gain at the harmonics.
-
-Note that the sine of the ``linear10k`` and ``linear100k`` benches starts at zero phase, which leaves a charge of I/omega on C2 that the servo removes only over microseconds: 64 mV at vsa and 80 mV at vsb. At slow_cold this costs less than 0.1 % (harness, compared with a start that cancels the charge). At typical, where the capacitor nodes sit closer to vo, it drives M2b out of saturation (4.4 % at an earlier step, harness). The signoff benches at typical read 4.34 % (``linear10k``) and 1.67 % (``linear100k``).
-
-Swing at full scale, slow_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Harness at slow_cold, 0.7 pF, the last 20 periods of a 0.3 Vpp output, with the sine starting at zero phase as in the benches. The window is where a device leaves saturation with 50 mV of margin.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - DC
-     - 10 kOhm, 37.5 MHz
-     - 100 kOhm, 10 MHz
-     - Window
-   * - in
-     - 0.514 V
-     - 0.507 to 0.520 V
-     - 0.511 to 0.516 V
-     - loop error only
-   * - vd
-     - 0.685 V
-     - 0.554 to 0.696 V
-     - 0.460 to 0.784 V
-     - 0.35 to 0.85 V
-   * - x
-     - 0.329 V
-     - 0.324 to 0.335 V
-     - 0.325 to 0.332 V
-     - M1 and M4 saturated
-   * - vg
-     - 0.165 V
-     - 0.040 to 0.177 V
-     - -0.056 to 0.263 V
-     - -0.05 V or more (missed by 6 mV in the 100 kOhm range)
-   * - vsa
-     - 0.699 V
-     - 0.590 to 0.702 V
-     - idle, 0.674 V
-     - below casa - 0.17 V (0.79 V), 0.15 V above vo at the same instant (0.12 V reached)
-   * - vsbp
-     - 0.724 V
-     - idle, 0.675 V
-     - 0.551 to 0.782 V
-     - below casb - 0.17 V (0.79 V), 0.15 V above vo at the same instant (0.13 V reached)
-   * - vsb
-     - 0.724 V
-     - idle
-     - 0.600 to 0.732 V
-     - capacitor node only
-   * - vo
-     - 0.345 V (10 kOhm), 0.271 V (100 kOhm)
-     - 0.173 to 0.514 V
-     - 0.100 to 0.442 V
-     - above 0 V, follower current positive
-   * - out
-     - 0.815 V (10 kOhm), 0.745 V (100 kOhm)
-     - 0.652 to 0.974 V
-     - 0.580 to 0.908 V
-     - 0.94 V or less (missed by 34 mV in the 10 kOhm range)
-   * - casa, casb
-     - 0.960 V
-     - 0.9595 to 0.9612 V
-     - 0.9585 to 0.9618 V
-     - M5 Vds 0.18 V against a saturation voltage near 0.15 V, so 30 mV of margin instead of 50 mV
-   * - cascode_a, cascode_b
-     - 0.409 V
-     - 1.2 mV peak to peak
-     - 0.5 mV peak to peak
-     - driven line
-
-What was not run
-~~~~~~~~~~~~~~~~
-
-The signoff benches were run at typical (every bench of this block) and at fast_cold (``loop10k`` and ``step10k`` at 0.4 pF) and slow_hot (``ac10k`` at 1.0 pF, ``ac100k``). The signoff ``step10k`` at fast_cold reads 10.3 % and does not settle, because ``ready`` does not rise there and M22 stays shorted, which puts a corner near 0.4 MHz on vg. The harness, with ``ready`` high, gives 7.0 % and 7.2 ns there. Mismatch, the ``pulse``, ``servo``, ``dcstep`` and ``overload`` benches, and the crossings were not run. The low-frequency peak below 100 kHz depends on the servo, which the harness freezes, so ``lf_peak_db`` was not judged. The 10 kOhm ripple at slow_cold reads 0.85 dB in the harness, 0.62 dB of it at 100 kHz from the source conductance, which the real servo will shape.
