@@ -50,9 +50,15 @@ xstart_load start_gate bias_source vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 $ weak 
 xstart_sense start_gate gen_gate vss vss sg13_lv_nmos w=2u l=1u ng=1 $ outruns the pull-up once the replica conducts
 xstart_kick gen_pgate start_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 $ strong enough to pull gen_pgate down against the P1 diodes
 
-* report the generator running
-xgood_p bias_good start_gate vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xgood_n bias_good start_gate vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* report the bias lines up
+* A copy of the bleed line races a fixed share of iref, so bias_good rises
+* only once the tracking current has passed the filters into bias_bleed.
+xgood_src good_sense bias_bleed vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ 2.2 to 3.9 uA once the bleed line is up
+xgood_sink good_sense iref vss vss sg13_lv_nmos w=1u l=8u ng=1 $ 1.5 uA, trips at 40 to 70 % of the bleed current
+xgood_inv1_p good_mid good_sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xgood_inv1_n good_mid good_sense vss vss sg13_lv_nmos w=1u l=1u ng=1
+xgood_inv2_p bias_good good_mid vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xgood_inv2_n bias_good good_mid vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * Copy the tracking current
 * A P1 diode at I_track leaves only 0.23 V under bias_bleed at slow_hot, so the

@@ -1,6 +1,6 @@
 * Core amplifier and DC servo
 
-.subckt tia_servo vdd vss vd bias_vd bias_bleed bias_good dc_gate ready
+.subckt tia_servo vdd vss vd bias_vd bias_bleed bleed_f bias_good dc_gate ready
 * low-pass vd
 xrlp vd vd_lp vss rppd w=1u l=1925u b=0 $ 500 kOhm, loads vd far less than R1
 xclp vd_lp vss cap_cmim w=20u l=20u $ 0.6 pF, corner near 500 kHz
@@ -48,7 +48,7 @@ xcgate dc_gate vss cap_cmim w=26u l=26u $ 1 pF, filters converter noise above a 
 * detect vd above the window
 xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz keeps signal swings away from the detector
 xcst vd_s vss cap_cmim w=58u l=58u
-xpst tail_s bias_bleed vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
+xpst tail_s bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
 xpsa sa vd_s tail_s vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV above bias_vd
 xpsb cmp bias_vd tail_s vdd sg13_lv_pmos w=1u l=1u ng=1
 xnsa sa sa vss vss sg13_lv_nmos w=1u l=1u ng=1
@@ -61,7 +61,7 @@ xni2 st high_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ about 0.2 uA against the 1.5 uA tail
 
 * detect vd far below bias_vd
-xplt tail_l bias_bleed vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
+xplt tail_l bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
 xpla cmp_l vd_s tail_l vdd sg13_lv_pmos w=1u l=1u ng=1
 xplb lb bias_vd tail_l vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV below bias_vd
 xnla cmp_l lb vss vss sg13_lv_nmos w=1u l=1u ng=1
@@ -79,13 +79,13 @@ xnnor2 ready cmp_l vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xnoff dc_gate st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends tia_servo
 
-.subckt tia_input_sink vdd vss in dc_gate bias_bleed
+.subckt tia_input_sink vdd vss in dc_gate bleed_f
 * sink the DC input current
 xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
-xmka in bias_bleed vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
+xmka in bleed_f vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
 .ends tia_input_sink
 
-.subckt tia_core_amp vdd vss in vd bias_bleed high_gain
+.subckt tia_core_amp vdd vss in vd bias_bleed bleed_f high_gain
 * filter the bleed gate
 xrbf bias_bleed bleed_f vdd rppd w=1u l=192u b=0 $ 50 kOhm
 xcbf bleed_f vdd cap_cmim w=82u l=82u $ 10 pF to vdd, corner near 300 kHz with the Mbl gate
@@ -118,7 +118,7 @@ xcinv comp_on vss cap_cmim w=10u l=10u
 .ends tia_core_amp
 
 .subckt tia_core vdd vss in vd bias_vd bias_bleed high_gain bias_good ready
-xservo vdd vss vd bias_vd bias_bleed bias_good dc_gate ready tia_servo
-xsink vdd vss in dc_gate bias_bleed tia_input_sink
-xamp vdd vss in vd bias_bleed high_gain tia_core_amp
+xservo vdd vss vd bias_vd bias_bleed bleed_f bias_good dc_gate ready tia_servo
+xsink vdd vss in dc_gate bleed_f tia_input_sink
+xamp vdd vss in vd bias_bleed bleed_f high_gain tia_core_amp
 .ends tia_core

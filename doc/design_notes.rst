@@ -308,3 +308,117 @@ Crossings
      - only the temperature changes
 
 The design has no HBT, so hbt only follows the MOS corner. Only ``ac10k`` at ``slow_cold_fast_passives`` was run. It reads 36.3 dBOhm, because the servo leaves vd at VDD (in at 0.18 V) on an operating point that ngspice reached only by its transient fallback. The rest of the crossings run was not done.
+
+Signal path rework held back
+----------------------------
+
+A rework of both signal paths was built for the third revision of the plan and then held back from this release. It is kept in the project history as the merge "Merge the signal path rework", followed by the commit that reverts it. With the first-cut servo and this rework together, the range change leaves ``vd`` saturated for 20 to 40 us, because the idle capacitor node of path a steps from its working level to its hold level and C2a (1 pF) carries that charge into ``in``. The first-cut servo then forces Mdc off and cycles, so the first 100 kOhm pulse of ``pulse`` at typical reads -7.2 dB and ``function_typical`` fails. Under mismatch several 100 kOhm samples lose the servo's operating point (``zt_100k_mismatch`` as low as 42.9 dBOhm). Both rows were met before, so the rework waits for the two-mode servo.
+
+With an ideal servo in a harness deck, the rework meets every locked AC, loop, noise and step row at all five corners (schematic). The main values and figures are below, so that the rework can be brought back with the new servo.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element or figure
+     - Rework
+   * - R2, follower currents
+     - 1.03 kOhm, about 0.34 mA (path a) and 0.27 mA (path b), no sink beside R2
+   * - C2a, C1a, C2b, C1b
+     - 1.0 pF, 9.3 pF, 0.3 pF, 34.6 pF (R2 (C1a + C2a) near 10.8 ns)
+   * - RSb
+     - 0.5 kOhm with 5.5 pF across it
+   * - Ccomp
+     - 4.3 pF with 0.55 kOhm in series
+   * - Core load
+     - R1 and M3, 0.2 mA at slow_cold
+   * - Idle path
+     - gate switched to vdd, capacitor node held at the replica level, source and cascode gate off
+   * - Cascode gate line
+     - driven by a local NMOS follower of 0.2 mA in each path
+   * - Transimpedance over the corners (harness)
+     - 79.18 to 80.95 dBOhm and 99.12 to 100.88 dBOhm
+   * - Lowest bandwidth (harness, slow_hot)
+     - 165.8 MHz at 1.0 pF and 62.7 MHz
+   * - Ripple, phase margin (harness)
+     - at most 0.85 and 0.39 dB, at least 59.1 and 62.9 deg
+   * - Step at 0.5 uA (harness)
+     - overshoot at most 8.8 %, 1 % settling at most 14.4 ns
+   * - Noise at 100 kOhm (harness)
+     - at most 0.68 pA/rtHz
+   * - Linearity at slow_cold (harness)
+     - 1.54 % at 10 kOhm, 0.79 % at 100 kOhm
+
+The 10 kOhm linearity stays above 1 % because follower a's current swings by about +-50 % at full scale without a sink beside R2. A sink was measured as too nonlinear (Early voltage 1.2 to 2.3 V at L = 2 um over the vo swing), and a 1.2 mA cascoded source keeps only 18 to 25 uS of output conductance at slow_cold. The attempts at the linearity were follower a at 11 to 15 source units (3.63 to 1.54 %, the buffer leaves saturation at 15), an L = 0.5 um buffer device (1.56 %) and a wider M2a (2.21 %).
+
+DC servo and start-up, second cut
+---------------------------------
+
+This section covers the work on the two-mode servo and on ``bias_good``. Only the bias-good detector is in the cells. The servo and the input sink are still the first cut, because no second-cut servo both found its operating point and started up within the count of runs. The figures below come from the schematic. Runs marked "harness" are plain ngspice decks outside the project, with C2a set to 0.5 pF and C1a to 9.5 pF in a scratch copy of ``tia_feedback``.
+
+Bias-good detector
+~~~~~~~~~~~~~~~~~~
+
+A PMOS copy of the bleed line (W1 L4) is compared against an NMOS copy of ``iref`` (W1 L8), and two inverters turn the result into ``bias_good``. The detector trips when the bleed current has reached about 25 uA at every corner checked, because both sides scale with the same reference. Both detector branches carry 1.5 uA once the lines are up.
+
+.. list-table:: Supply ramp of 1 us, no photocurrent (harness)
+   :header-rows: 1
+
+   * - Corner
+     - bias_good rises
+     - Bleed current at the rise
+     - Final bleed current
+     - Bias lines within 1 mV
+   * - typical
+     - 4.6 us
+     - 24.8 uA
+     - 50.9 uA
+     - 17 us
+   * - slow_cold
+     - 7.2 us
+     - 25.0 uA
+     - 38.3 uA
+     - 20 us
+   * - fast_hot
+     - 2.6 us
+     - 25.1 uA
+     - 68.8 uA
+     - 13 us
+
+``bias_good`` stays below 0.19 V during the ramp. It rises before the filtered lines have settled, so a user that needs settled lines must add its own delay. With the first-cut servo, which does not use ``bias_good``, the ``servo`` bench is unchanged at typical (55.8 deg at 1 nA, 82.5 deg at 1 uA, signoff), and the ``dc`` bench reaches ready with vd at 0.660 V (signoff, typical).
+
+Budget of the track mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With C2 near 0.5 pF (10 kOhm) and 0.3 pF (100 kOhm), a proportional gain near 30 nS puts the crossover at 8 to 16 kHz, and a zero at a quarter of it needs an integral gain of 4e-4 to 6e-4 A/(V s). A V-to-I stage that covers 1.1 uA over the state's usable swing of 0.3 to 0.5 V has 2 to 4 uS. A drive branch of at least 10 nA gives an integrator transconductance of at least (gm/ID) times 10 nA, which is 70 to 130 nS for the long pairs that fit in 1.2 V. A single state would therefore need 230 pF to more than 1 nF. Input attenuation avoids the capacitor but widens the window at vd by the same factor, so the servo was split into a fine state with a V-to-I of 0.17 to 0.29 uS (30 to 40 pF) and a coarse state with the full range (25 to 50 pF). A slow desaturation pair moves the coarse state so that the fine state stays centred.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Long NMOS copies carried almost nothing. Wait sinks of W1 L40 and a desaturation tail of W1 L50 on the gate of a W1 L2 diode carried far below their W/L ratio, because these NMOS devices have a much lower threshold at short length. One wait node hung at 0.45 V (harness). Every NMOS copy was given the length of its diode, and a separate 21 to 33 nA reference line fed the small sinks.
+
+Nodes held only by off switches broke the operating point. The plates of the start-up capacitors in the input sink and a floating proportional plate on the coarse state were connected to the rest of the circuit only through off MOS switches. The off device's current saturates after a few Ut, so Newton could not pull these nodes back. With the start-up network removed, the first-cut servo converged again (harness). PMOS and NMOS park devices that hold both plates once ``ready`` is high fixed it.
+
+A turned and cascoded output stage of the desaturation pair made the operating point search fail, while an ideal transconductor in its place converged (harness). A plain current-mirror load driving the coarse state converged. Later, with a shorter pair, its output device ran at 0.12 V of drain-source voltage with the coarse state at 0.70 V, because its inputs sat at 0.83 V and its tail at 0.58 V, and the pair pushed the wrong way (harness). NMOS followers in front of the pair lower the tail by one Vgs.
+
+Single-finger cascodes under the 13 and 14 unit comparator copies squeezed the copies into triode and moved the window by more than its width. Each cascode now needs one W4 L1 finger per copied unit. A PMOS cascode on the coarse copy with its gate on ``bias_bleed`` (0.345 V at typical) left the coarse state no headroom above 0.7 V, which is where Mdc sits at low current.
+
+Gate leakage near 10 pA/um2 is large on these nodes. On a W1 L100 desaturation pair behind a 900 kOhm divider it amounts to about 1 mV at the divider, which is 30 to 100 mV at the fine state (estimate). The pair was shortened to L10 and the divider lowered to 300 kOhm.
+
+Mode logic and the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first second-cut servo selected the mode with a window on the servo's own pair, a 10 us wait, a ready latch, a second wait and threshold hysteresis. Acquire mode switched eight-unit copies onto the coarse state at their gates and held the fine state at its centre. Every variant with this logic failed the operating point (gmin and source stepping), and ngspice then fell back to its 10 us transient operating point, which leaves the circuit in the middle of its start-up. The same analog part converged with the logic replaced by sources in either mode (harness), and in one version also with the logic present but not connected to the analog part. Later versions of the analog part failed even with sources, so its convergence is fragile in itself. Cascoding the copies so that both modes balance at the same error, a loose tie of the fine state to its centre and removing the tail switching did not help. The likely cause is that the latch and the hysteresis put folds into the path of the homotopy while the analog part jumps between two sets of equations.
+
+A second scheme had no mode logic in the loop. The excess current of the two window comparators drove the coarse state directly, so the gain rose smoothly outside the window, and only ``ready`` was latched. Its operating point converged at typical, and at 1 nA the servo margin was 74 deg at 8.2 kHz (100 kOhm) and 61 deg at 6.1 kHz (10 kOhm), with the fine state 0.13 V below its centre (harness). The scheme was not usable for three reasons. Low-threshold NMOS rectifiers conduct 2 to 6 nA near zero volts, which pushed the fine state to a rail through the weak desaturation path. Rectifiers that were really off made the operating point fail again. The comparison nodes carry tens of fF at nA currents, so the boost answered only after several microseconds, and the start-up became a limit cycle between the two sides (harness).
+
+A four-device keep-alive stack (W1 L100, 21 to 33 nA) in place of the W0.15 keep-alive device of the first cut stopped the first-cut start-up at typical (vd 0.055 V and ready low at 200 us, signoff ``dc``), so it was reverted.
+
+What remains open
+~~~~~~~~~~~~~~~~~
+
+The two-mode servo, the ready latch, the start-up within 100 us at every corner and the servo branch-current table are not done. None of the corner, ``pulse``, ``ac10k``, ``ac100k``, DC-step, ramp or overload checks was run on a second-cut servo. A next attempt should keep every node of the servo on a conducting path and keep the mode change out of the DC equations, for example by making acquire mode change only currents that vanish at the operating point and by leaving no latch whose state the operating point depends on.
+
+Splitting the core moved an operating point
+-------------------------------------------
+
+When the core was split into the amplifier, the servo and the input sink, the keep-alive source and the detector tails were first connected to the unfiltered bleed line instead of the filtered one. The DC levels are the same, but the operating-point search of mismatch sample 7 of ``ac100k`` then fell back to ngspice's transient solution and read 42.2 dBOhm (CI ``signoff run``, schematic). The amplifier now exports the filtered line, as the first cut had it, and the 16 samples read 100.03 to 100.14 dBOhm (``signoff sim`` of ``ac100k`` at typical). The first-cut servo stays this sensitive to its operating-point search until it is replaced.
