@@ -106,17 +106,17 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - The servo integrates on 1 to 60 pA, which a narrow mirror device's leakage swamps at 85 C. The integrator node is pinned and the 10 kOhm range reads 30 dBOhm.
      - Every servo branch at least 10 nA, no servo DC-path device narrower than 1 um (two-mode servo, not built yet).
      - ``dc``, ``ac10k``, ``ac100k`` at slow_hot and fast_hot
-     - Open. fast_hot reads 62.0 and 72.0 dBOhm with vd off its window.
+     - Open. fast_hot reads 45.7 dBOhm (10 kOhm) and 70.5 dBOhm (100 kOhm).
    * - R17
      - The servo's V-to-I zero is a difference of two currents trimmed at typical. At slow_cold Mdc is starved, ``in`` climbs and vd falls to 16 mV.
      - A bias current is taken back out by a matched copy of the same reference, and the integrator state is clamped (not built yet).
      - ``dc`` at slow_cold
-     - Open. ``dc`` at slow_cold ends with vd at 20 mV and ``in`` at 0.92 V.
+     - Open. ``dc`` at slow_cold ends with vd at 16 mV and ``in`` at 0.93 V.
    * - R18
      - The window detector forces Mdc off and the start-up short follows it, which makes a relaxation oscillator at the fast corners, keeps the short on at slow_cold and treats an overload as a power-up.
      - The detector only selects the servo's mode, and ``ready`` is latched (not built yet).
      - ``dc`` at every corner, ``overload``
-     - Open. ``overload`` at typical: ``in`` reaches 1.80 V at 10 kOhm and recovery takes 149 us. The other corners are refused because the amplifier is off before the pulse.
+     - Open. ``overload`` at typical: ``in`` reaches 2.20 V at 10 kOhm and recovery takes 105 us (51 us at 100 kOhm). The other corners are refused because the amplifier is off before the pulse.
    * - R19
      - A DC photocurrent ramp of 2 nA/us loses vd near 10 nA for good.
      - Acquire mode with about a hundred times the track integral gain (not built yet).
@@ -126,7 +126,7 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - The servo loop peaks 13.8 dB above mid-band at 4 kHz in the 10 kOhm range.
      - Track-mode crossover 5 to 20 kHz with its zero near a quarter of it, and a project row on the peak.
      - ``ac10k``, ``ac100k`` (``lf_peak_db``), ``servo10k``
-     - Open. ``lf_peak_10k`` reads 14.1 dB at typical, ``stability_servo_10k`` misses at three corners.
+     - Open. ``lf_peak_10k`` reads 14.1 dB at typical and 1.31 dB at 100 kOhm. ``stability_servo_10k`` holds 51 deg or more at four corners and has no valid loop at fast_hot.
    * - R21
      - R2 (C1a + C2a) of 1.66 ns needs 0.77 Vpp at vsa for a 0.3 Vpp output at 37.5 MHz.
      - R2 (C1a + C2a) near 10.8 ns (rework, held back).
@@ -186,7 +186,7 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - A servo offset of +4 mV against a comparator offset of -4 mV with a +-5 mV window never releases the start-up short, and 16 AC samples miss a 1 % failure.
      - Settling is detected at the servo's own input pair, the release is latched and reaches the follower through ``ready`` (not built yet).
      - ``startup_mismatch`` (``dc`` under 16 samples)
-     - Open. With the first-cut servo 12 of 16 samples never set ``ready`` at typical.
+     - Open. With the first-cut servo 11 of 16 samples never set ``ready`` at typical (``dc`` with 1 nA).
    * - S4
      - The core's 0.1 mA load cannot drive C(vd) at the 10 kOhm full-scale swing, so M4 cuts off in each cycle and vd slews.
      - M3 beside R1 for 0.2 mA of load at slow_cold, with the bleed cut to 19 units (rework, held back).

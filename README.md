@@ -2,7 +2,7 @@
 
 This IP is a low-noise transimpedance amplifier for the receiver of an optical time-domain reflectometer. It converts the photocurrent of a 0.4 to 1.0 pF photodiode into a voltage for a 0.5 pF ADC input, with two ranges of 10 kOhm and 100 kOhm chosen by a static pin. It runs from one supply of 1.14 to 1.26 V on IHP SG13G2, with sg13_lv MOS devices, rppd resistors and cap_cmim capacitors only. The transimpedance is set by a capacitor ratio and one resistor, so the feedback network adds almost no noise: the first cut reads 0.41 pA/rtHz over 1 to 40 MHz in the 100 kOhm range at typical.
 
-The circuit is the capacitive-feedback TIA with a PMOS-transistor bias for its source follower (A. Romanova, "Design of Transimpedance Amplifiers for Broadband Time-Domain Optical Reflectometer Systems", doctoral dissertation, sections 2.2 to 2.5), carried from 1.8 V to 1.2 V. This is the first cut: every block is transistor level and works at the typical corner. Corners, layout, the model and the datasheet follow.
+The circuit is the capacitive-feedback TIA with a PMOS-transistor bias for its source follower (A. Romanova, "Design of Transimpedance Amplifiers for Broadband Time-Domain Optical Reflectometer Systems", doctoral dissertation, sections 2.2 to 2.5), carried from 1.8 V to 1.2 V. The circuit is still the first cut: every block is transistor level and works at the typical corner. The benches and project rows that judge the DC servo, start-up, DC photocurrent and overload over the corners are in place. The rebuilt servo and signal paths that close the corners come next, then layout, the model and the datasheet.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ The loop holds `in` near AC ground, so the photocurrent flows through C2 of the 
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), from the `signoff run signoff/tia.toml` inside `.ci/run` on a fresh clone of the first cut, at the locked corners. "Worst" is the worst value over the corners that the row covers. Rows marked pending stand in `signoff/pending` with their reason.
+Figures come from the schematic (no block is drawn yet), from the `signoff run signoff/tia.toml` inside `.ci/run` on a fresh clone of this release, at the locked corners. "Worst" is the worst value over the corners or samples that the row covers, and "no value" counts the runs whose measurement refused a broken run (an amplifier off its operating point), which fail the row. Rows marked pending stand in `signoff/pending` with their reason. The project's own rows follow the locked ones.
 
 | Row | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -34,23 +34,32 @@ Figures come from the schematic (no block is drawn yet), from the `signoff run s
 | ripple_10k | at most 1 dB | 0.93 | 81.6 | fast_hot | schematic | pending |
 | ripple_100k | at most 1 dB | 1.25 | 80.2 | fast_hot | schematic | pending |
 | noise_100k | at most 2.5 pA/rtHz | 0.41 | 92.6 | fast_hot | schematic | pending |
-| overshoot_10k | at most 10 % | 9.5 (0.4 pF) | 53.3 (0.4 pF) | fast_hot | schematic | pending |
-| settling_10k | at most 20 ns | 29.7 (0.4 pF) | not settled in 60 ns | fast_hot | schematic | pending |
-| linearity_10k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | schematic | pending |
-| linearity_100k | at most 1 % | not run there | not 0.3 Vpp | slow_cold | schematic | pending |
-| power | at most 10 mW | 2.52 | 2.52 | typical | schematic | met |
+| overshoot_10k | at most 10 % | 15.5 (0.4 pF) | no value at 4 of 15 runs | slow_cold, fast_cold | schematic | pending |
+| settling_10k | at most 20 ns | not settled in 70 ns | no value at 4 of 15 runs | slow_cold, fast_cold | schematic | pending |
+| linearity_10k | at most 1 % | not run there | output 2 mVpp, no value | slow_cold | schematic | pending |
+| linearity_100k | at most 1 % | not run there | output 0.1 mVpp, no value | slow_cold | schematic | pending |
+| power | at most 10 mW | 2.53 | 2.53 | typical | schematic | met |
 | function_typical | at most 1 dB | 0.28 | 0.28 | typical | schematic | met |
 | function | at most 1 dB | 0.28 | 67.9 | fast_hot | schematic | pending |
-| stability_10k | at least 45 deg | 58.2 (0.4 pF) | no crossing | slow_cold | schematic | pending |
-| stability_100k | at least 45 deg | 54.9 (0.4 pF) | broken operating point | fast_hot | schematic | pending |
-| stability_servo | at least 45 deg | 55.8 (1 nA) | 32.3 | fast_cold, 1 nA | schematic | pending |
+| stability_10k | at least 45 deg | 58.2 (0.4 pF) | no value at 2 of 10 runs | fast_hot | schematic | pending |
+| stability_100k | at least 45 deg | 54.9 (0.4 pF) | no value at 2 of 10 runs | fast_hot | schematic | pending |
+| stability_servo | at least 45 deg | 55.8 (1 nA) | no value at 4 of 10 runs | slow_cold, fast_cold, fast_hot | schematic | pending |
 | model_noise | at most 1.5 dB | no model yet | | | none | pending |
-| zt_10k_mismatch | 79 to 81 dBOhm | 80.16 to 80.28 | 80.28 | 16 samples | schematic | met |
-| zt_100k_mismatch | 99 to 101 dBOhm | 99.53 to 100.14 | 99.53 | 16 samples | schematic | met |
+| zt_10k_mismatch | 79 to 81 dBOhm | 80.18 to 80.32 | 80.32 | 16 samples | schematic | met |
+| zt_100k_mismatch | 99 to 101 dBOhm | 100.03 to 100.14 | 100.14 | 16 samples | schematic | met |
 | bw_10k_stretch | at least 250 MHz | 161.2 | 124.3 | slow_cold | schematic | stretch, missed |
-| output_dc_sigma | at most 20 mV | 4.8 mV | 4.8 mV | 16 samples | schematic | stretch, met |
+| output_dc_sigma | at most 20 mV | 4.5 mV | 4.5 mV | 16 samples | schematic | stretch, met |
+| lf_peak_10k | at most 1 dB | 14.1 | no value at 2 of 5 runs | slow_cold, fast_hot | schematic | pending |
+| lf_peak_100k | at most 1 dB | 1.31 | no value at 1 of 5 runs | fast_hot | schematic | pending |
+| stability_servo_10k | at least 45 deg | 75.6 (1 nA) | no value at 2 of 10 runs | fast_hot | schematic | pending |
+| dcstep_recovery | at most 50 us | not back within 1 dB (99.2 us in the run) | no value at 4 of 5 runs | all but typical | schematic | pending |
+| overload_recovery | at most 20 us | 105 (10 kOhm), 51 (100 kOhm) | no value at 7 of 10 runs | all but typical | schematic | pending |
+| overload_input_high | in at most VDD + 0.3 V | 2.20 V at 10 kOhm | no value at 7 of 10 runs | all but typical | schematic | pending |
+| overload_input_low | in at least -0.3 V | 0.46 V | no value at 7 of 10 runs | all but typical | schematic | pending |
+| startup | at most 100 us | not settled in the 300 us run | not settled | every corner | schematic | pending |
+| startup_mismatch | at most 100 us | not settled | not settled | 16 samples | schematic | pending |
 
-Two AC runs reached their operating point only through ngspice's transient fallback: the 10 kOhm run at slow_cold and fast_hot, and mismatch sample 10 of the 100 kOhm run, whose 99.53 dBOhm is therefore less certain than the others. The corners miss mainly because the DC servo does not hold `vd` at slow_cold and fast_hot yet, where its pA-level integrator is swamped by leakage or left off its operating point. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's review to its fix and result.
+The corners miss mainly because the first-cut DC servo does not hold `vd` at slow_cold and fast_hot, where its pA-level integrator is swamped by leakage or left off its operating point, and because its detector forces Mdc off. The same servo never lets the amplifier settle within 1 mV after power-up, loses `vd` under a DC photocurrent ramp, and is slow to recover from overload. A rework of both signal paths, which meets every AC, loop, noise and step row at all five corners with an ideal servo in a harness, is held back until the two-mode servo is ready, because with the first-cut servo it breaks `function_typical` (`doc/design_notes.rst`, "Signal path rework held back"). `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
 
 ## Ports
 
@@ -62,7 +71,7 @@ Two AC runs reached their operating point only through ngspice's transient fallb
 | `high_gain` | input | static 1.2 V CMOS level, high selects 100 kOhm and low 10 kOhm |
 | `vdd`, `vss` | supply | 1.14 to 1.26 V |
 
-Between the blocks, the core passes `ready` to the follower, which keeps the follower's pseudo-resistor shorted until `vd` sits inside its window. The core regulates its own cascode, so there is no `bias_cascode` line. `bias_source` and `bias_source_cascode` are generated at the follower's own current density.
+Between the blocks, the core passes `ready` to the follower, which keeps the follower's pseudo-resistor shorted until `vd` sits inside its window. The bias block reports `bias_good` once the bleed line has come up, for the `ready` latch of the rebuilt servo. The core regulates its own cascode, so there is no `bias_cascode` line. `bias_source` and `bias_source_cascode` are generated at the follower's own current density.
 
 ## Getting started
 
@@ -82,17 +91,17 @@ make main
 make check
 ```
 
-`make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold.
+`make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold. `make crossings` runs `signoff/crossings.toml`, the `ac10k`, `ac100k`, `dc` and `loop10k` benches at the crossings of the specification's ranges (ss with low-resistance passives at -20 C, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, tt at -20 C and at 85 C). It is a sweep outside CI, and its results are recorded in `doc/design_review.rst`.
 
-A whole `.ci/run` took 449 s (under 8 minutes) on an 8-core machine in a fresh clone.
+A whole `.ci/run` took 580 s (under 10 minutes) on an 8-core machine in a fresh clone.
 
 ## Project layout
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file, and `tia.spice` that connects them |
-| `benches/` | ngspice decks, the photodiode model and `measure.py` |
+| `benches/` | ngspice decks, the photodiode model, the open-loop wiring that the loop benches share (`tia_open_vd.spice`, `tia_open_gate.spice`) and `measure.py` |
 | `tools/` | `gmid.py`, the gm/ID table builder |
-| `signoff/` | `tia.toml`, the locked `tia.limits.toml` and `pending` |
+| `signoff/` | `tia.toml`, the locked `tia.limits.toml`, `crossings.toml` for the crossings sweep, and `pending` |
 | `tests/` | pytest for the measurement module, own inputs in `tests/cases/` |
 | `doc/` | design notes and the design review |
