@@ -192,3 +192,50 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - M3 beside R1 for 0.2 mA of load at slow_cold, with the bleed cut to 19 units (rework, held back).
      - ``linear10k`` at slow_cold
      - Open in this release. Rework, harness: vd swings between 0.55 and 0.70 V at slow_cold without M4 cutting off.
+
+Crossings
+---------
+
+The shortest benches of the blocks were run once outside CI at the crossings of the specification's ranges, by ``make crossings`` (``signoff run signoff/crossings.toml`` on the schematic of this release, with the first-cut servo and signal paths). The table gives each bench's figure at each crossing. Rows are listed in ``signoff/pending`` under ``crossings:spec``. Most misses are the first-cut servo losing vd, as at the locked corners, and are answered by the two-mode servo.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - zt 10k / 100k (dBOhm)
+     - bw 10k / 100k (MHz)
+     - ripple 10k / 100k (dB)
+     - loop10k margin 0.4 / 1.0 pF (deg)
+     - startup (us)
+   * - ss, low-resistance passives, 1.14 V, -20 C
+     - 36.3 / 40.9
+     - 156.9 / 4.7
+     - 0.16 / 0.61
+     - 62.7 / 75.3
+     - not settled in 300 us
+   * - ff, 1.14 V, 85 C
+     - 44.7 / 69.3
+     - 781.8 / 220.9
+     - 82.6 / 81.6
+     - broken operating point
+     - not settled
+   * - ss, 1.26 V, -20 C
+     - 81.19 / 100.88
+     - 156.0 / 40.6
+     - 1.12 / 1.42
+     - 58.0 / 68.8
+     - not settled
+   * - tt, 1.2 V, -20 C
+     - 80.25 / 99.99
+     - 164.4 / 43.7
+     - 1.12 / 1.34
+     - 58.9 / 70.3
+     - not settled
+   * - tt, 1.2 V, 85 C
+     - 44.0 / 68.0
+     - 812.3 / 237.7
+     - 87.7 / 85.3
+     - broken operating point
+     - not settled
+
+At tt and 85 C the first-cut servo fails as at fast_hot, which agrees with the earlier finding that it holds only up to about 75 C on tt (R16). At ss with low-resistance passives it leaves vd at the supply. At ss with 1.26 V and at tt with -20 C the amplifier works, and only the ripple of the first-cut paths misses (1.12 to 1.42 dB), as at the locked corners.
