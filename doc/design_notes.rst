@@ -307,7 +307,7 @@ Crossings
      - typical
      - only the temperature changes
 
-The design has no HBT, so hbt only follows the MOS corner. Only ``ac10k`` at ``slow_cold_fast_passives`` was run. It reads 36.3 dBOhm, because the servo leaves vd at VDD (in at 0.18 V) on an operating point that ngspice reached only by its transient fallback. The rest of the crossings run was not done.
+The design has no HBT, so hbt only follows the MOS corner. The whole sweep was run once on the first-cut circuit, and its results are in ``doc/design_review.rst`` (Crossings). At ``slow_cold_fast_passives`` ``ac10k`` reads 36.3 dBOhm, because the servo leaves vd at VDD on an operating point that ngspice reached only by its transient fallback.
 
 Signal path rework held back
 ----------------------------
