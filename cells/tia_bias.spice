@@ -5,14 +5,21 @@
 * Mirror the reference
 xref_diode iref iref vss vss sg13_lv_nmos w=4u l=2u ng=1 $ long channel, low gm/ID for a quiet copy
 xsource_sink bias_source iref vss vss sg13_lv_nmos w=4u l=2u ng=1 $ same as the reference diode
-xsource_diode bias_source bias_source vdd vdd sg13_lv_pmos w=44u l=2u ng=4 $ follower source unit, 0.45 uA/um keeps M5 0.1 V above Vdsat
+xsource_diode bias_source bias_source vdd vdd sg13_lv_pmos w=44u l=2u ng=4 $ source unit, 20 uA at 0.45 uA/um
 xbuffer_sink bias_buffer iref vss vss sg13_lv_nmos w=4u l=2u ng=1 $ same as the reference diode
-xbuffer_diode bias_buffer bias_buffer vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ P1 unit
+xbuffer_diode bias_buffer bias_buffer vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ buffer unit, 1 uA/um
 
 * Set the follower cascode level
-xsource_cascode_sink bias_source_cascode iref vss vss sg13_lv_nmos w=4u l=2u ng=1 $ same as the reference diode
-xsource_cascode_diode bias_source_cascode bias_source_cascode source_drain vdd sg13_lv_pmos w=27u l=0.5u ng=3 $ follower cascode unit at 20 uA
-xsource_drain_drop vdd source_drain vss rppd w=1u l=57u b=0 $ 15 kOhm, 0.3 V for the source's drain
+* The drop that sets the M5 drain carries half of I_track, so it grows with temperature as the
+* saturation voltage of M5 does. The followers drive their cascode gates through local copies of
+* the NMOS diode below, which returns bias_source_cascode to the M5C gate level.
+xtrack_feed track_gate bias_bleed vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ P1 unit, I_track
+xtrack_diode track_gate track_gate vss vss sg13_lv_nmos w=26u l=1u ng=2 $ 2 uA/um
+xsource_cascode_sink cascode_level track_gate vss vss sg13_lv_nmos w=26u l=1u ng=2 $ I_track
+xsource_drain_drop vdd source_drain vss rppd w=1u l=32.5u b=0 $ 8.4 kOhm, M5 drain 0.24 V below vdd at typical
+xsource_cascode_diode cascode_level cascode_level source_drain vdd sg13_lv_pmos w=52u l=0.5u ng=4 $ M5C density at I_track/2
+xdriver_feed bias_source_cascode bias_bleed vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 $ half P1 unit
+xdriver_diode bias_source_cascode bias_source_cascode cascode_level vss sg13_lv_nmos w=13u l=0.13u ng=2 $ driver density at I_track/2
 xsource_cascode_cap bias_source_cascode vdd cap_cmim w=20u l=20u $ 0.6 pF local decoupling
 
 * Set the replica cascode level

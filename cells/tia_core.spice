@@ -92,15 +92,20 @@ xcbf bleed_f vdd cap_cmim w=82u l=82u $ 10 pF to vdd, corner near 300 kHz with t
 
 * amplify
 xm1 x in vss vss sg13_lv_nmos w=120u l=0.2u ng=12 $ fixed M1, 24 replica units at 24 I_track
-xm4 vd g4 x vss sg13_lv_nmos w=20u l=0.13u ng=4 $ four M4 units at 26 uA each
+xm4 vd g4 x vss sg13_lv_nmos w=20u l=0.13u ng=4 $ four M4 units at 65 uA each
 
 * regulate the cascode
 * M1 has a gm*ro near 15 at L = 0.2 um, so a plain cascode passed only half of gm1's current and G1 stayed near 35.
 * The booster holds x at its own Vgs, about 0.27 V, which keeps M1 saturated and lifts G1 to about 75.
 xmbst g4 x vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion at 10 uA for a low Vgs at x
 xmbld g4 bleed_f vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ about 10 uA from the bleed gate
-xmbl x bleed_f vdd vdd sg13_lv_pmos w=110u l=1u ng=22 $ 22 P1 units, bleed of 22 I_track
+xmbl x bleed_f vdd vdd sg13_lv_pmos w=95u l=1u ng=19 $ 19 P1 units, bleed of 19 I_track
+
+* load vd
+* M3 carries three I_track beside R1, so the load reaches 0.2 mA at slow_cold and M4 never cuts
+* off while vd drives its capacitance at full swing.
 xr1 vdd vd vdd rppd w=1u l=20.3u b=0 $ 5.3 kOhm carries 2 I_track at 0.55 V drop
+xm3 vd bleed_f vdd vdd sg13_lv_pmos w=15u l=1u ng=3 $ three P1 units
 
 * estimate wiring
 xcwx x vss cparasitic c=10f
@@ -108,8 +113,11 @@ xcwd vd vss cparasitic c=10f
 xcwi in vss cparasitic c=10f
 
 * switch Ccomp at 10 kOhm
-xccomp vd ccomp_b cap_cmim w=22u l=22u $ 0.73 pF, 10 kOhm loop crossover near 126 MHz with 58 deg at 0.4 pF
-xmsw ccomp_b comp_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 Ohm on, far below Ccomp at crossover
+* Rz adds a zero near 60 MHz that takes back the phase of follower a, so the crossover can sit at 1.5 times its pole.
+xrz vd ccomp_t vss rppd w=2u l=4.0u b=0 $ 550 Ohm, plus the switch near 590 Ohm
+xccomp ccomp_t ccomp_b cap_cmim w=53.5u l=53.5u $ 4.3 pF, 10 kOhm loop crossover near 170 MHz
+xmsw ccomp_b comp_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 Ohm on
+xccomp_keep ccomp_b vdd vss vss sg13_lv_nmos w=1u l=10u ng=1 $ about 40 kOhm, holds ccomp_b and damps the 100 kOhm loop through Ccomp
 xpinv comp_pre high_gain vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xninv comp_pre high_gain vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xrinv comp_pre comp_on vss rppd w=1u l=77u b=0 $ 20 kOhm slows the gate edge to a few ns

@@ -1,31 +1,35 @@
 * Feedback bank
 .subckt tia_feedback vss in vsa vsb
 
-* path a, 10 kOhm, C2a two units and C1a three blocks
+* path a, 10 kOhm, C2a four units and C1a nine blocks
 * C2 keeps its top plate on the input, so the bottom plate's parasitic sits on the driven node.
-xc2a_1 in vsa cap_cmim w=7.1u l=7.1u $ 0.077 pF unit, C2a 0.15 pF keeps the follower pole near 300 MHz
-xc2a_2 in vsa cap_cmim w=7.1u l=7.1u
-xc1a_1 vsa vss cap_cmim w=23.6u l=23.6u $ 0.84 pF, C1a 2.5 pF plus the node parasitics centres 80 dBOhm at typical
-xc1a_2 vsa vss cap_cmim w=23.6u l=23.6u
-xc1a_3 vsa vss cap_cmim w=23.6u l=23.6u
+xc2a_1 in vsa cap_cmim w=12.85u l=12.85u $ 0.25 pF unit, C2a 1.0 pF sets R2 (C1a + C2a) near 10 ns
+xc2a_2 in vsa cap_cmim w=12.85u l=12.85u
+xc2a_3 in vsa cap_cmim w=12.85u l=12.85u
+xc2a_4 in vsa cap_cmim w=12.85u l=12.85u
+xc1a_1 vsa vss cap_cmim w=26.17u l=26.17u $ 1.03 pF, C1a plus the node parasitics centres 80 dBOhm
+xc1a_2 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_3 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_4 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_5 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_6 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_7 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_8 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_9 vsa vss cap_cmim w=26.17u l=26.17u
 
-* path b, 100 kOhm, C2b three units and C1b thirteen blocks
+* path b, 100 kOhm, C2b three units and C1b nine blocks
 xc2b_1 in vsb cap_cmim w=8.2u l=8.2u $ 0.1 pF unit, C2b 0.3 pF
 xc2b_2 in vsb cap_cmim w=8.2u l=8.2u
 xc2b_3 in vsb cap_cmim w=8.2u l=8.2u
-xc1b_1 vsb vss cap_cmim w=51u l=51u $ 3.9 pF, C1b 51 pF centres 100 dBOhm at typical
-xc1b_2 vsb vss cap_cmim w=51u l=51u
-xc1b_3 vsb vss cap_cmim w=51u l=51u
-xc1b_4 vsb vss cap_cmim w=51u l=51u
-xc1b_5 vsb vss cap_cmim w=51u l=51u
-xc1b_6 vsb vss cap_cmim w=51u l=51u
-xc1b_7 vsb vss cap_cmim w=51u l=51u
-xc1b_8 vsb vss cap_cmim w=51u l=51u
-xc1b_9 vsb vss cap_cmim w=51u l=51u
-xc1b_10 vsb vss cap_cmim w=51u l=51u
-xc1b_11 vsb vss cap_cmim w=51u l=51u
-xc1b_12 vsb vss cap_cmim w=51u l=51u
-xc1b_13 vsb vss cap_cmim w=51u l=51u
+xc1b_1 vsb vss cap_cmim w=50.57u l=50.57u $ 3.84 pF, C1b 34.6 pF centres 100 dBOhm with R2 of 1 kOhm
+xc1b_2 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_3 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_4 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_5 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_6 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_7 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_8 vsb vss cap_cmim w=50.57u l=50.57u
+xc1b_9 vsb vss cap_cmim w=50.57u l=50.57u
 
 * estimate wiring
 xinw in vss cparasitic c=20f
