@@ -12,6 +12,7 @@ rrange range high_gain 1k
 
 * Tian probe between the core and the follower
 xdut vdd 0 in out iref high_gain vd_core vd_follower tia_open_vd
+.include benches/servo_state.spice
 vloop vd_core vd_follower dc 0 ac 1
 iloop 0 vd_follower dc 0 ac 0
 

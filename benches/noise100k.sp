@@ -14,6 +14,7 @@ rrange range high_gain 1k
 xpd pd in photodiode cpd={cpd}
 isig 0 pd dc 0 ac 1
 xdut vdd 0 in out iref high_gain tia
+.include benches/servo_state.spice
 cload out 0 0.5p
 
 .control

@@ -12,6 +12,7 @@ rrange range high_gain 1k
 
 * Tian probe from the servo to Mdc
 xdut vdd 0 in out iref high_gain gate_servo gate_mdc tia_open_gate
+.include benches/servo_state_open.spice
 vloop gate_servo gate_mdc dc 0 ac 1
 iloop 0 gate_mdc dc 0 ac 0
 

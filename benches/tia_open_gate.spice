@@ -3,8 +3,8 @@
 .include cells/tia_core.spice
 
 .subckt tia_open_gate vdd vss in out iref high_gain gate_servo gate_mdc
-xservo vdd vss vd bias_vd bias_bleed bleed_f bias_good gate_servo ready tia_servo
-xsink vdd vss in gate_mdc bleed_f tia_input_sink
+xservo vdd vss vd bias_vd bleed_f high_gain bias_good gate_servo keep_gate ready tia_servo
+xsink vdd vss in gate_mdc keep_gate tia_input_sink
 xamp vdd vss in vd bias_bleed bleed_f high_gain tia_core_amp
 xfollower vdd vss vd vsa vsb vo bias_source bias_source_cascode high_gain ready tia_follower
 xfeedback vss in vsa vsb tia_feedback

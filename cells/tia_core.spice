@@ -1,88 +1,186 @@
 * Core amplifier and DC servo
 
-.subckt tia_servo vdd vss vd bias_vd bias_bleed bleed_f bias_good dc_gate ready
-* low-pass vd
-xrlp vd vd_lp vss rppd w=1u l=1925u b=0 $ 500 kOhm, loads vd far less than R1
-xclp vd_lp vss cap_cmim w=20u l=20u $ 0.6 pF, corner near 500 kHz
+.subckt tia_servo vdd vss vd bias_vd bleed_f high_gain bias_good dc_gate keep_gate ready
 
-* derive reference currents
-xpref nref bias_bleed vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ about 3 uA
-xnref nref nref vss vss sg13_lv_nmos w=2u l=2u ng=1
-xptref tref bias_bleed vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 $ about 54 nA
-xntref tref tref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ wide, so the tail below copies a small fraction
+* derive the unit currents
+xref_source ref_top bleed_f vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ about 3 uA
+xref_diode ref_top ref_top vss vss sg13_lv_nmos w=6u l=20u ng=6
+xunit_feed keep_gate ref_top vss vss sg13_lv_nmos w=1u l=20u ng=1 $ one sixth
+xunit_pdiode keep_gate keep_gate vdd vdd sg13_lv_pmos w=10u l=20u ng=10 $ PMOS unit line, about 50 nA a finger
+xunit_nfeed unit_n keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1
+xunit_ndiode unit_n unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ NMOS unit line
 
-* set integrator tail
-xnit tail tref vss vss sg13_lv_nmos w=0.15u l=25u ng=1 $ about 1.5 nA, sets the integrator zero
+* invert the range pin
+xrange_p range_10k high_gain vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xrange_n range_10k high_gain vss vss sg13_lv_nmos w=1u l=1u ng=1
 
-* integrate vd error, output scaled down tenfold
-xnia da vd_lp tail vss sg13_lv_nmos w=2u l=2u ng=1 $ weak inversion at any tail
-xnib db bias_vd tail vss sg13_lv_nmos w=2u l=2u ng=1
-xpda da da vdd vdd sg13_lv_pmos w=10u l=4u ng=2 $ ten units against one at the output
-xpdb db db vdd vdd sg13_lv_pmos w=10u l=4u ng=2
-xpoa vint da vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-xpob mo db vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-* Long narrow mirror keeps mo near 0.1 V at tens of pA. A short one leaves saturation there and adds offset.
-xnmo mo mo vss vss sg13_lv_nmos w=0.15u l=30u ng=1
-xnmi vint mo vss vss sg13_lv_nmos w=0.15u l=30u ng=1
+* attenuate the error for the track pair
+* The pair sees a twentieth of the vd error, which keeps the track gains small with 10 nA branches.
+xdivider_top vd tap vss rppd w=1u l=1830u b=0 $ 475 kOhm
+xdivider_bottom tap bias_vd vss rppd w=1u l=96u b=0 $ 25 kOhm
+xtap_cap tap vss cap_cmim w=26u l=26u $ 1 pF
+
+* compare with the target
+* Acquire mode raises the tail current of this pair, so both modes integrate at its null.
+xtrack_a track_load_a tap track_tail vss sg13_lv_nmos w=40u l=10u ng=4
+xtrack_b track_load_b bias_vd track_tail vss sg13_lv_nmos w=40u l=10u ng=4
+xtrack_tail track_tail unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ 50 nA
+xtrack_tail_10k track_tail_range unit_n vss vss sg13_lv_nmos w=2u l=20u ng=2 $ triples the gains for C2a
+xtrack_tail_on track_tail range_10k track_tail_range vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_tail acq_tail wide_gate vss vss sg13_lv_nmos w=120u l=4u ng=24 $ 12 uA in acquire mode
+xacq_tail_on track_tail acquire_n acq_tail vss sg13_lv_nmos w=4u l=1u ng=1
+xtrack_load_a track_load_a track_load_a vdd vdd sg13_lv_pmos w=40u l=10u ng=40
+xtrack_load_b track_load_b track_load_b vdd vdd sg13_lv_pmos w=40u l=10u ng=40
+xtrack_turn_b track_nb track_load_b vdd vdd sg13_lv_pmos w=40u l=10u ng=40
+xtrack_nb track_nb track_nb vss vss sg13_lv_nmos w=40u l=10u ng=40
+
+* bias the output cascodes
+* The cascodes keep the integrator copies at their diodes' drain voltage, which would otherwise
+* shift the null by tens of mV at vd as v_int moves across its range. The NMOS level comes from a
+* replica of the down copy and its cascode, because these NMOS devices sit only 0.14 V above vss.
+xcasp_feed casp_low unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1
+xcasp_top casp_mid casp_mid vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+xcasp_low casp_low casp_low casp_mid vdd sg13_lv_pmos w=1u l=10u ng=1
+xcasn_feed casn_high track_load_b vdd vdd sg13_lv_pmos w=24u l=10u ng=24
+xcasn_top casn_high casn_high casn_mid vss sg13_lv_nmos w=24u l=2u ng=8
+xcasn_bottom casn_mid casn_mid vss vss sg13_lv_nmos w=24u l=10u ng=24
+
+* integrate
+xtrack_int_up int_up_mid track_load_a vdd vdd sg13_lv_pmos w=24u l=10u ng=24 $ 0.6 of each side, 15 nA at 100 kOhm
+xtrack_int_up_cas v_int casp_low int_up_mid vdd sg13_lv_pmos w=24u l=2u ng=8
+xtrack_int_down int_down_mid track_nb vss vss sg13_lv_nmos w=24u l=10u ng=24
+xtrack_int_down_cas v_int casn_high int_down_mid vss sg13_lv_nmos w=24u l=2u ng=8
+
+* compare for the proportional path
+* A pair of its own keeps the proportional gain fixed while the integrating pair's tail moves.
+xprop_a prop_load_a tap prop_tail vss sg13_lv_nmos w=40u l=10u ng=4
+xprop_b prop_load_b bias_vd prop_tail vss sg13_lv_nmos w=40u l=10u ng=4
+xprop_tail prop_tail unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ 50 nA
+xprop_tail_10k prop_tail_range unit_n vss vss sg13_lv_nmos w=2u l=20u ng=2
+xprop_tail_on prop_tail range_10k prop_tail_range vss sg13_lv_nmos w=1u l=1u ng=1
+xprop_load_a prop_load_a prop_load_a vdd vdd sg13_lv_pmos w=5u l=10u ng=5
+xprop_load_b prop_load_b prop_load_b vdd vdd sg13_lv_pmos w=5u l=10u ng=5
+xprop_turn prop_na prop_load_a vdd vdd sg13_lv_pmos w=5u l=10u ng=5
+xprop_na prop_na prop_na vss vss sg13_lv_nmos w=5u l=10u ng=5
+
+* feed the proportional current to the Mdc diode
+xprop_up dc_gate prop_load_b vdd vdd sg13_lv_pmos w=3u l=10u ng=3
+xprop_down dc_gate prop_na vss vss sg13_lv_nmos w=3u l=10u ng=3
+
+* bias the acquire tail
+xwide_feed wide_top ref_top vss vss sg13_lv_nmos w=1u l=20u ng=1 $ 0.5 uA
+xwide_mirror wide_top wide_top vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+xwide_copy wide_gate wide_top vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ 1 uA
+xwide_diode wide_gate wide_gate vss vss sg13_lv_nmos w=10u l=4u ng=2
+
+* filter vd for the window detector
+xwin_filter_res vd vd_f vss rppd w=1u l=615u b=0 $ 160 kOhm
+xwin_filter_cap vd_f vss cap_cmim w=26u l=26u $ 1 pF, corner near 1 MHz
+
+* compare for the window
+xdet_a det_load_a vd_f det_tail vss sg13_lv_nmos w=20u l=2u ng=2
+xdet_b det_load_b bias_vd det_tail vss sg13_lv_nmos w=20u l=2u ng=2
+xdet_tail det_tail unit_n vss vss sg13_lv_nmos w=2u l=20u ng=2 $ 100 nA
+xdet_load_a det_load_a det_load_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xdet_load_b det_load_b det_load_b vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xdet_turn_a det_na det_load_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xdet_turn_b det_nb det_load_b vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xdet_na det_na det_na vss vss sg13_lv_nmos w=4u l=4u ng=2
+xdet_nb det_nb det_nb vss vss sg13_lv_nmos w=4u l=4u ng=2
+
+* raise the proportional gain in acquire mode
+* An off switch leaks only into the Mdc diode, where the integrator takes the error out.
+xdet_prop_up det_up_mid det_load_b vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ a quarter of each side
+xdet_prop_up_on dc_gate acquire_p det_up_mid vdd sg13_lv_pmos w=1u l=1u ng=1
+xdet_prop_down det_down_mid det_na vss vss sg13_lv_nmos w=1u l=4u ng=1
+xdet_prop_down_on dc_gate acquire_n det_down_mid vss sg13_lv_nmos w=1u l=1u ng=1
 
 * hold the integral state
-* cprop / cint sets the proportional gain and cprop with the integrator gm sets the zero.
-* cint returns to the replica gate, so vint powers up at the replica level without a preset switch.
-xcint vint vrep cap_cmim w=141u l=141u $ 30 pF
-xcprop vd_lp vint cap_cmim w=9.5u l=9.5u $ 0.14 pF, crossover near 4 kHz at 1 nA and 8 kHz at 1 uA
+xint_1 v_int vss cap_cmim w=141u l=141u $ 30 pF
+xint_2 v_int vss cap_cmim w=141u l=141u
+xint_3 v_int vss cap_cmim w=141u l=141u
+xint_4 v_int vss cap_cmim w=141u l=141u
+xint_5 v_int vss cap_cmim w=141u l=141u
 
-* convert vint to current
-xrdeg vdd vi_s vss rppd w=1u l=154u b=0 $ 40 kOhm degeneration flattens the transconductance
-xpvi dc_gate vint vi_s vdd sg13_lv_pmos w=4u l=1u ng=2
-xndump dc_gate nref vss vss sg13_lv_nmos w=2.6u l=2u ng=1 $ 3.8 uA dump keeps xpvi between 4 and 8 uA
+* preset the state while the bias lines come up
+* A replica of the converter at a hundred times its density and current sets v_int to the level
+* where Mdc matches the keep-alive current, so the first acquisition starts without windup.
+* The switches are PMOS devices, because an off NMOS device leaks nA into v_int at 85 C.
+xpreset_feed preset_bottom bias_bad vss vss sg13_lv_nmos w=1u l=1u ng=1
+xpreset_res preset_level preset_bottom vss rppd w=1u l=770u b=0 $ 200 kOhm, about 3 uA
+xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=400u l=1u ng=40 $ converter at 100 times its width
+xpreset_degen vdd preset_source vss rppd w=1u l=12.7u b=0 $ 3.3 kOhm
+xpreset_on preset_mid bias_good preset_level vdd sg13_lv_pmos w=8u l=0.5u ng=1
+xpreset_on2 v_int bias_good preset_mid vdd sg13_lv_pmos w=8u l=0.5u ng=1
+xpreset_hold preset_mid bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1 $ puts the inner switch's gate 0.4 V above its source once off
 
-* replicate the converter at zero output
-xrdegr vdd vir_s vss rppd w=1u l=154u b=0
-xpvir vrep vrep vir_s vdd sg13_lv_pmos w=4u l=1u ng=2
-xndumpr vrep nref vss vss sg13_lv_nmos w=2.31u l=2u ng=1 $ trimmed so vrep equals vint at idc = 0, typical
+* convert the state to Mdc current
+xvi dc_gate v_int vi_source vdd sg13_lv_pmos w=4u l=1u ng=1
+xvi_degen vdd vi_source vss rppd w=1u l=1270u b=0 $ 330 kOhm, 1.3 uA over the state's range
+xdc_diode dc_gate dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ Mdc copies this diode
 
-* mirror into Mdc
-xndiode dc_gate dc_gate vss vss sg13_lv_nmos w=4u l=16u ng=4 $ four Mdc units, Mdc copies one quarter
-xcgate dc_gate vss cap_cmim w=26u l=26u $ 1 pF, filters converter noise above a few hundred kHz
+* detect vd above and below the window
+* The sink copies set the window at 4 (enter) or 16 (leave) times the other side, about 50 and 100 mV at vd.
+xabove_src above det_load_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xabove_sink above det_nb vss vss sg13_lv_nmos w=16u l=4u ng=8
+xabove_wide above_mid det_nb vss vss sg13_lv_nmos w=48u l=4u ng=24
+xabove_wide_on above track above_mid vss sg13_lv_nmos w=1u l=1u ng=1
+xbelow_src below det_load_b vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+xbelow_sink below det_na vss vss sg13_lv_nmos w=16u l=4u ng=8
+xbelow_wide below_mid det_na vss vss sg13_lv_nmos w=48u l=4u ng=24
+xbelow_wide_on below track below_mid vss sg13_lv_nmos w=1u l=1u ng=1
 
-* detect vd above the window
-xrst vd vd_s vss rppd w=1u l=1925u b=0 $ 500 kOhm with 5 pF, corner near 60 kHz keeps signal swings away from the detector
-xcst vd_s vss cap_cmim w=58u l=58u
-xpst tail_s bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
-xpsa sa vd_s tail_s vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV above bias_vd
-xpsb cmp bias_vd tail_s vdd sg13_lv_pmos w=1u l=1u ng=1
-xnsa sa sa vss vss sg13_lv_nmos w=1u l=1u ng=1
-xnsb cmp sa vss vss sg13_lv_nmos w=1u l=1u ng=1
-xpi1 high_n cmp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xni1 high_n cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xpi2 st high_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xni2 st high_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-* A weak pull-up makes cmp high while the tail is still off, so ready stays low until the bias lines are up.
-xpcmp cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ about 0.2 uA against the 1.5 uA tail
+* select the mode
+xwin_p1 win_mid above vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xwin_p2 in_window below win_mid vdd sg13_lv_pmos w=2u l=1u ng=1
+xwin_n1 in_window above vss vss sg13_lv_nmos w=1u l=1u ng=1
+xwin_n2 in_window below vss vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_p1 acquire in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xacq_p2 acquire bias_good vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xacq_n1 acquire in_window acq_nand vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_n2 acq_nand bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1
+xtrk_p track acquire vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xtrk_n track acquire vss vss sg13_lv_nmos w=1u l=1u ng=1
 
-* detect vd far below bias_vd
-xplt tail_l bleed_f vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 1.5 uA
-xpla cmp_l vd_s tail_l vdd sg13_lv_pmos w=1u l=1u ng=1
-xplb lb bias_vd tail_l vdd sg13_lv_pmos w=8u l=1u ng=2 $ eight to one, trips about 75 mV below bias_vd
-xnla cmp_l lb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xnlb lb lb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xpcmpl cmp_l vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ same default for the low side
+* fade the acquire paths in and out
+* The fade is slow against the acquire loop, so the error has settled before the gains drop.
+xfade_n_res acquire acquire_n vss rppd w=1u l=1155u b=0 $ 300 kOhm
+xfade_n_cap acquire_n vss cap_cmim w=82u l=82u $ 10 pF, 3 us
+xfade_p_res track acquire_p vss rppd w=1u l=1155u b=0
+xfade_p_cap acquire_p vss cap_cmim w=82u l=82u
 
-* declare ready only with vd inside the window
-* Without the low side, vd passing through the window on its way down would release the follower's start-up short too early.
-xpnor1 nor_mid cmp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xpnor2 ready cmp_l nor_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xnnor1 ready cmp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xnnor2 ready cmp_l vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* wait for the settled window
+xwin_inv_p window_b in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xwin_inv_n window_b in_window vss vss sg13_lv_nmos w=1u l=1u ng=1
+xsettle_src settle_mid keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ 50 nA into 2 pF, about 25 us
+xsettle_on settle window_b settle_mid vdd sg13_lv_pmos w=1u l=1u ng=1
+xsettle_clear settle window_b vss vss sg13_lv_nmos w=1u l=1u ng=1
+xsettle_cap settle vss cap_cmim w=37u l=37u $ 2 pF
+xsettle_inv_p settle_b settle vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xsettle_inv_n settle_b settle vss vss sg13_lv_nmos w=1u l=1u ng=1
 
-* hold Mdc off while vd sits above the window, so the keep-alive source lifts in
-xnoff dc_gate st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* latch ready
+* Reset wins while the bias lines are down. Once set, ready holds whatever the window does.
+xbad_p bias_bad bias_good vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xbad_n bias_bad bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1
+xset_p1 set_mid settle_b vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xset_p2 set bias_bad set_mid vdd sg13_lv_pmos w=2u l=1u ng=1
+xset_n1 set settle_b vss vss sg13_lv_nmos w=1u l=1u ng=1
+xset_n2 set bias_bad vss vss sg13_lv_nmos w=1u l=1u ng=1
+xq_p1 q_mid bias_bad vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xq_p2 ready ready_b q_mid vdd sg13_lv_pmos w=2u l=1u ng=1
+xq_n1 ready bias_bad vss vss sg13_lv_nmos w=1u l=1u ng=1
+xq_n2 ready ready_b vss vss sg13_lv_nmos w=1u l=1u ng=1
+xqb_p1 qb_mid set vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xqb_p2 ready_b ready qb_mid vdd sg13_lv_pmos w=2u l=1u ng=1
+xqb_n1 ready_b set vss vss sg13_lv_nmos w=1u l=1u ng=1
+xqb_n2 ready_b ready vss vss sg13_lv_nmos w=1u l=1u ng=1
 .ends tia_servo
 
-.subckt tia_input_sink vdd vss in dc_gate bleed_f
+.subckt tia_input_sink vdd vss in dc_gate keep_gate
 * sink the DC input current
 xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
-xmka in bleed_f vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 $ keep-alive near 21 nA
+xkeep in keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ servo unit, about 50 nA
 .ends tia_input_sink
 
 .subckt tia_core_amp vdd vss in vd bias_bleed bleed_f high_gain
@@ -126,7 +224,7 @@ xcinv comp_on vss cap_cmim w=10u l=10u
 .ends tia_core_amp
 
 .subckt tia_core vdd vss in vd bias_vd bias_bleed high_gain bias_good ready
-xservo vdd vss vd bias_vd bias_bleed bleed_f bias_good dc_gate ready tia_servo
-xsink vdd vss in dc_gate bleed_f tia_input_sink
+xservo vdd vss vd bias_vd bleed_f high_gain bias_good dc_gate keep_gate ready tia_servo
+xsink vdd vss in dc_gate keep_gate tia_input_sink
 xamp vdd vss in vd bias_bleed bleed_f high_gain tia_core_amp
 .ends tia_core
