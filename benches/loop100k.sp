@@ -12,7 +12,6 @@ rrange range high_gain 1k
 
 * Tian probe between the core and the follower
 xdut vdd 0 in out iref high_gain vd_core vd_follower tia_open_vd
-.include benches/servo_state.spice
 vloop vd_core vd_follower dc 0 ac 1
 iloop 0 vd_follower dc 0 ac 0
 
@@ -21,6 +20,10 @@ xpd pd in photodiode cpd={cpd}
 cload out 0 0.5p
 
 .control
+* reach the operating point through power-up
+* Newton cannot settle the servo's mode logic and ready latch from a cold start, so every operating
+* point below is the state at the end of 200 us of transient from zero with the supplies on.
+optran 0 0 0 50n 200u 0
 op
 echo "vd_v = $&v(vd_core)"
 set wr_singlescale

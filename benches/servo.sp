@@ -12,7 +12,6 @@ rrange range high_gain 1k
 
 * Tian probe from the servo to Mdc
 xdut vdd 0 in out iref high_gain gate_servo gate_mdc tia_open_gate
-.include benches/servo_state_open.spice
 vloop gate_servo gate_mdc dc 0 ac 1
 iloop 0 gate_mdc dc 0 ac 0
 
@@ -22,6 +21,10 @@ iphoto 0 pd dc {idc}
 cload out 0 0.5p
 
 .control
+* reach the operating point through power-up
+* Newton cannot settle the servo's mode logic and ready latch from a cold start, so every operating
+* point below is the state at the end of 200 us of transient from zero with the supplies on.
+optran 0 0 0 50n 200u 0
 op
 echo "vd_v = $&v(xdut.vd)"
 let vd_error = 1000*(v(xdut.vd)-v(xdut.bias_vd))

@@ -21,35 +21,74 @@ xdivider_bottom tap bias_vd vss rppd w=1u l=96u b=0 $ 25 kOhm
 xtap_cap tap vss cap_cmim w=26u l=26u $ 1 pF
 
 * compare with the target
-* Acquire mode raises the tail current of this pair, so both modes integrate at its null.
+* The pair's a side is copied into v_int at a quarter and a quarter of half its tail is taken back
+* out by copies of the tail's own reference, so no low-current NMOS mirror sets the null. These NMOS
+* devices are close to zero threshold at fast_hot and would not mirror tens of nA there.
 xtrack_a track_load_a tap track_tail vss sg13_lv_nmos w=40u l=10u ng=4
 xtrack_b track_load_b bias_vd track_tail vss sg13_lv_nmos w=40u l=10u ng=4
-xtrack_tail track_tail unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ 50 nA
-xtrack_tail_10k track_tail_range unit_n vss vss sg13_lv_nmos w=2u l=20u ng=2 $ triples the gains for C2a
-xtrack_tail_on track_tail range_10k track_tail_range vss sg13_lv_nmos w=1u l=1u ng=1
-xacq_tail acq_tail wide_gate vss vss sg13_lv_nmos w=120u l=4u ng=24 $ 12 uA in acquire mode
-xacq_tail_on track_tail acquire_n acq_tail vss sg13_lv_nmos w=4u l=1u ng=1
-xtrack_load_a track_load_a track_load_a vdd vdd sg13_lv_pmos w=40u l=10u ng=40
+* The tail is built from the same four-unit stacks as the sinks below, so both see the same
+* drain-voltage error and the sinks take back exactly an eighth of it.
+xtail_1 track_tail unit_n tail_1 vss sg13_lv_nmos w=8u l=20u ng=8 $ eight stacks of four units, 100 nA
+xtail_2 tail_1 unit_n tail_2 vss sg13_lv_nmos w=8u l=20u ng=8
+xtail_3 tail_2 unit_n tail_3 vss sg13_lv_nmos w=8u l=20u ng=8
+xtail_4 tail_3 unit_n vss vss sg13_lv_nmos w=8u l=20u ng=8
+xtail_10k_1 track_tail unit_n tail_10k_1 vss sg13_lv_nmos w=16u l=20u ng=16 $ sixteen more at 10 kOhm
+xtail_10k_2 tail_10k_1 unit_n tail_10k_2 vss sg13_lv_nmos w=16u l=20u ng=16
+xtail_10k_3 tail_10k_2 unit_n tail_10k_3 vss sg13_lv_nmos w=16u l=20u ng=16
+xtail_10k_4 tail_10k_3 unit_n tail_10k_on vss sg13_lv_nmos w=16u l=20u ng=16
+xtail_10k_on tail_10k_on range_10k vss vss sg13_lv_nmos w=4u l=1u ng=1
+xtrack_load_a track_load_a track_load_a vdd vdd sg13_lv_pmos w=40u l=10u ng=40 $ wide for the 6 uA sides of acquire mode
 xtrack_load_b track_load_b track_load_b vdd vdd sg13_lv_pmos w=40u l=10u ng=40
-xtrack_turn_b track_nb track_load_b vdd vdd sg13_lv_pmos w=40u l=10u ng=40
-xtrack_nb track_nb track_nb vss vss sg13_lv_nmos w=40u l=10u ng=40
-
-* bias the output cascodes
-* The cascodes keep the integrator copies at their diodes' drain voltage, which would otherwise
-* shift the null by tens of mV at vd as v_int moves across its range. The NMOS level comes from a
-* replica of the down copy and its cascode, because these NMOS devices sit only 0.14 V above vss.
-xcasp_feed casp_low unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1
-xcasp_top casp_mid casp_mid vdd vdd sg13_lv_pmos w=1u l=10u ng=1
-xcasp_low casp_low casp_low casp_mid vdd sg13_lv_pmos w=1u l=10u ng=1
-xcasn_feed casn_high track_load_b vdd vdd sg13_lv_pmos w=24u l=10u ng=24
-xcasn_top casn_high casn_high casn_mid vss sg13_lv_nmos w=24u l=2u ng=8
-xcasn_bottom casn_mid casn_mid vss vss sg13_lv_nmos w=24u l=10u ng=24
 
 * integrate
-xtrack_int_up int_up_mid track_load_a vdd vdd sg13_lv_pmos w=24u l=10u ng=24 $ 0.6 of each side, 15 nA at 100 kOhm
-xtrack_int_up_cas v_int casp_low int_up_mid vdd sg13_lv_pmos w=24u l=2u ng=8
-xtrack_int_down int_down_mid track_nb vss vss sg13_lv_nmos w=24u l=10u ng=24
-xtrack_int_down_cas v_int casn_high int_down_mid vss sg13_lv_nmos w=24u l=2u ng=8
+xtrack_int_up int_up_mid track_load_a vdd vdd sg13_lv_pmos w=10u l=10u ng=10 $ a quarter of the a side
+xtrack_int_up_cas v_int up_level int_up_mid vdd sg13_lv_pmos w=10u l=1u ng=2
+* The cascode gate sits one NMOS Vgs below the load diode, so the copy's drain stays near the diode's.
+xup_level vdd track_load_a up_level vss sg13_lv_nmos w=1u l=1u ng=1
+xup_level_sink up_level unit_n up_level_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ 50 nA
+xup_level_sink2 up_level_1 unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_down v_int unit_n sink_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ four units in series, an eighth of the tail
+xtrack_int_down2 sink_1 unit_n sink_2 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_down3 sink_2 unit_n sink_3 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_down4 sink_3 unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10k v_int unit_n sink_10k_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ twice more at 10 kOhm
+xtrack_int_10k2 sink_10k_1 unit_n sink_10k_2 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10k3 sink_10k_2 unit_n sink_10k_3 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10k4 sink_10k_3 unit_n sink_10k_on vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10k_on sink_10k_on range_10k vss vss sg13_lv_nmos w=1u l=1u ng=1
+xtrack_int_10kb v_int unit_n sink_10kb_1 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10kb2 sink_10kb_1 unit_n sink_10kb_2 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10kb3 sink_10kb_2 unit_n sink_10kb_3 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10kb4 sink_10kb_3 unit_n sink_10k_on vss sg13_lv_nmos w=1u l=20u ng=1
+
+* raise the tail and the matching sink in acquire mode
+* Both switches are split, and the midpoints are pulled to vdd when off, so the inner devices sit
+* at a negative Vgs and leak nothing into the tail or into v_int at 85 C.
+* The acquire reference fades, so the tail and its sink fall together and stay in ratio. Their
+* split switches only open once the fade is over.
+xacq_feed acq_feed_mid keep_gate vdd vdd sg13_lv_pmos w=10u l=20u ng=10 $ ten PMOS units, 0.5 uA
+xacq_feed_on acq_gate acquire_p acq_feed_mid vdd sg13_lv_pmos w=2u l=1u ng=1
+xacq_diode acq_gate acq_gate vss vss sg13_lv_nmos w=10u l=20u ng=10
+xacq_tail acq_tail_mid acq_gate vss vss sg13_lv_nmos w=240u l=20u ng=240 $ 12 uA in acquire mode, long for a matched drain error
+xacq_tail_on1 acq_tail_sw acquire_slow acq_tail_mid vss sg13_lv_nmos w=8u l=0.5u ng=2
+xacq_tail_on2 track_tail acquire_slow acq_tail_sw vss sg13_lv_nmos w=8u l=0.5u ng=2
+xacq_tail_off acq_tail_sw pull_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xacq_sink acq_sink_mid acq_gate vss vss sg13_lv_nmos w=30u l=20u ng=30 $ 1.5 uA, an eighth of the acquire tail
+xacq_sink_cas acq_sink_c acq_level acq_sink_mid vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_sink_on1 acq_sink_sw acquire_slow acq_sink_c vss sg13_lv_nmos w=4u l=0.5u ng=1
+xacq_sink_on2 v_int acquire_slow acq_sink_sw vss sg13_lv_nmos w=4u l=0.5u ng=1
+xacq_sink_off acq_sink_sw pull_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+* The pull-ups may only turn on once the faded switches are fully off, or they would drive current
+* from vdd into v_int and the tail. A low-threshold inverter sees acquire_slow below 0.25 V.
+xpull_low_p pull_low acquire_slow pull_low_w vdd sg13_lv_pmos w=1u l=8u ng=1
+xpull_low_p2 pull_low_w acquire_slow vdd vdd sg13_lv_pmos w=1u l=8u ng=1
+xpull_low_n pull_low acquire_slow vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xpull_gate_p pull_gate pull_low vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xpull_gate_n pull_gate pull_low vss vss sg13_lv_nmos w=1u l=1u ng=1
+* The sink's cascode copies the tail node's level, one PMOS Vgs up and one NMOS Vgs down, because
+* even at L = 20 um these NMOS devices pass 10 % more current at 0.8 V than at 0.4 V.
+xacq_level_src acq_level keep_gate vdd vdd sg13_lv_pmos w=2u l=20u ng=2 $ 100 nA
+xacq_level vss track_tail acq_level acq_level sg13_lv_pmos w=2u l=1u ng=1 $ own well
 
 * compare for the proportional path
 * A pair of its own keeps the proportional gain fixed while the integrating pair's tail moves.
@@ -67,12 +106,6 @@ xprop_na prop_na prop_na vss vss sg13_lv_nmos w=5u l=10u ng=5
 xprop_up dc_gate prop_load_b vdd vdd sg13_lv_pmos w=3u l=10u ng=3
 xprop_down dc_gate prop_na vss vss sg13_lv_nmos w=3u l=10u ng=3
 
-* bias the acquire tail
-xwide_feed wide_top ref_top vss vss sg13_lv_nmos w=1u l=20u ng=1 $ 0.5 uA
-xwide_mirror wide_top wide_top vdd vdd sg13_lv_pmos w=2u l=4u ng=1
-xwide_copy wide_gate wide_top vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ 1 uA
-xwide_diode wide_gate wide_gate vss vss sg13_lv_nmos w=10u l=4u ng=2
-
 * filter vd for the window detector
 xwin_filter_res vd vd_f vss rppd w=1u l=615u b=0 $ 160 kOhm
 xwin_filter_cap vd_f vss cap_cmim w=26u l=26u $ 1 pF, corner near 1 MHz
@@ -80,65 +113,79 @@ xwin_filter_cap vd_f vss cap_cmim w=26u l=26u $ 1 pF, corner near 1 MHz
 * compare for the window
 xdet_a det_load_a vd_f det_tail vss sg13_lv_nmos w=20u l=2u ng=2
 xdet_b det_load_b bias_vd det_tail vss sg13_lv_nmos w=20u l=2u ng=2
-xdet_tail det_tail unit_n vss vss sg13_lv_nmos w=2u l=20u ng=2 $ 100 nA
+xdet_tail det_tail unit_n vss vss sg13_lv_nmos w=8u l=20u ng=8 $ 400 nA, far above the leakage of the sink copies at 85 C
 xdet_load_a det_load_a det_load_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
 xdet_load_b det_load_b det_load_b vdd vdd sg13_lv_pmos w=4u l=4u ng=2
 xdet_turn_a det_na det_load_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
 xdet_turn_b det_nb det_load_b vdd vdd sg13_lv_pmos w=4u l=4u ng=2
-xdet_na det_na det_na vss vss sg13_lv_nmos w=4u l=4u ng=2
-xdet_nb det_nb det_nb vss vss sg13_lv_nmos w=4u l=4u ng=2
-
-* raise the proportional gain in acquire mode
-* An off switch leaks only into the Mdc diode, where the integrator takes the error out.
-xdet_prop_up det_up_mid det_load_b vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ a quarter of each side
-xdet_prop_up_on dc_gate acquire_p det_up_mid vdd sg13_lv_pmos w=1u l=1u ng=1
-xdet_prop_down det_down_mid det_na vss vss sg13_lv_nmos w=1u l=4u ng=1
-xdet_prop_down_on dc_gate acquire_n det_down_mid vss sg13_lv_nmos w=1u l=1u ng=1
+xdet_na det_na det_na vss vss sg13_lv_nmos w=2u l=10u ng=2
+xdet_nb det_nb det_nb vss vss sg13_lv_nmos w=2u l=10u ng=2
 
 * hold the integral state
-xint_1 v_int vss cap_cmim w=141u l=141u $ 30 pF
-xint_2 v_int vss cap_cmim w=141u l=141u
-xint_3 v_int vss cap_cmim w=141u l=141u
-xint_4 v_int vss cap_cmim w=141u l=141u
-xint_5 v_int vss cap_cmim w=141u l=141u
+* Rz gives acquire mode its proportional gain, and its drop vanishes at the null whatever the copies'
+* offsets, so the change to track mode leaves no current step behind.
+xzero v_int v_cap vss rppd w=1u l=462u b=0 $ 120 kOhm
+xint_1 v_cap vss cap_cmim w=141u l=141u $ 30 pF, six of them
+xint_2 v_cap vss cap_cmim w=141u l=141u
+xint_3 v_cap vss cap_cmim w=141u l=141u
+xint_4 v_cap vss cap_cmim w=141u l=141u
+xint_5 v_cap vss cap_cmim w=141u l=141u
+xint_6 v_cap vss cap_cmim w=141u l=141u
 
 * preset the state while the bias lines come up
-* A replica of the converter at a hundred times its density and current sets v_int to the level
-* where Mdc matches the keep-alive current, so the first acquisition starts without windup.
+* A replica of the converter at 400 times its width and current sets v_int where Mdc carries about
+* half the keep-alive current, so the first acquisition starts near its end and without windup.
 * The switches are PMOS devices, because an off NMOS device leaks nA into v_int at 85 C.
-xpreset_feed preset_bottom bias_bad vss vss sg13_lv_nmos w=1u l=1u ng=1
-xpreset_res preset_level preset_bottom vss rppd w=1u l=770u b=0 $ 200 kOhm, about 3 uA
-xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=400u l=1u ng=40 $ converter at 100 times its width
-xpreset_degen vdd preset_source vss rppd w=1u l=12.7u b=0 $ 3.3 kOhm
-xpreset_on preset_mid bias_good preset_level vdd sg13_lv_pmos w=8u l=0.5u ng=1
-xpreset_on2 v_int bias_good preset_mid vdd sg13_lv_pmos w=8u l=0.5u ng=1
+xpreset_feed preset_bottom bias_bad vss vss sg13_lv_nmos w=4u l=1u ng=1
+xpreset_res preset_level preset_bottom vss rppd w=1u l=173u b=0 $ 45 kOhm, about 20 uA
+xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=800u l=2u ng=80 $ converter at 400 times its width, near 50 nA
+xpreset_degen vdd preset_source vss rppd w=4u l=7.7u b=0 $ 500 Ohm
+xpreset_on preset_mid bias_good preset_level vdd sg13_lv_pmos w=40u l=0.5u ng=4
+xpreset_on2 v_cap bias_good preset_mid vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ charges 150 pF within 1 us
 xpreset_hold preset_mid bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1 $ puts the inner switch's gate 0.4 V above its source once off
 
 * convert the state to Mdc current
-xvi dc_gate v_int vi_source vdd sg13_lv_pmos w=4u l=1u ng=1
-xvi_degen vdd vi_source vss rppd w=1u l=1270u b=0 $ 330 kOhm, 1.3 uA over the state's range
+xvi dc_gate v_int vi_source vdd sg13_lv_pmos w=2u l=2u ng=1 $ below 30 nA at the state's top at fast_hot
+xvi_degen vdd vi_source vss rppd w=1u l=770u b=0 $ 200 kOhm, 1.4 uA at the state's floor at slow_cold
 xdc_diode dc_gate dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ Mdc copies this diode
 
 * detect vd above and below the window
 * The sink copies set the window at 4 (enter) or 16 (leave) times the other side, about 50 and 100 mV at vd.
 xabove_src above det_load_a vdd vdd sg13_lv_pmos w=4u l=4u ng=2
-xabove_sink above det_nb vss vss sg13_lv_nmos w=16u l=4u ng=8
-xabove_wide above_mid det_nb vss vss sg13_lv_nmos w=48u l=4u ng=24
+xabove_sink above det_nb vss vss sg13_lv_nmos w=8u l=10u ng=8
+xabove_wide above_mid det_nb vss vss sg13_lv_nmos w=24u l=10u ng=24
 xabove_wide_on above track above_mid vss sg13_lv_nmos w=1u l=1u ng=1
 xbelow_src below det_load_b vdd vdd sg13_lv_pmos w=4u l=4u ng=2
-xbelow_sink below det_na vss vss sg13_lv_nmos w=16u l=4u ng=8
-xbelow_wide below_mid det_na vss vss sg13_lv_nmos w=48u l=4u ng=24
+xbelow_sink below det_na vss vss sg13_lv_nmos w=8u l=10u ng=8
+xbelow_wide below_mid det_na vss vss sg13_lv_nmos w=24u l=10u ng=24
 xbelow_wide_on below track below_mid vss sg13_lv_nmos w=1u l=1u ng=1
 
 * select the mode
+* Track mode starts only once vd has stayed in the window for about 8 us after ready is set. The fast
+* acquire loop holds vd while the follower gate settles through its start-up short and again after
+* the short opens, and both modes integrate at the same pair's null, so the change leaves vd in place.
 xwin_p1 win_mid above vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xwin_p2 in_window below win_mid vdd sg13_lv_pmos w=2u l=1u ng=1
 xwin_n1 in_window above vss vss sg13_lv_nmos w=1u l=1u ng=1
 xwin_n2 in_window below vss vss sg13_lv_nmos w=1u l=1u ng=1
-xacq_p1 acquire in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xacq_p2 acquire bias_good vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xacq_n1 acquire in_window acq_nand vss sg13_lv_nmos w=1u l=1u ng=1
-xacq_n2 acq_nand bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1
+xwin_inv_p window_b in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xwin_inv_n window_b in_window vss vss sg13_lv_nmos w=1u l=1u ng=1
+xsteady_src steady_mid keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ 50 nA into 0.6 pF
+xsteady_on steady steady_hold steady_mid vdd sg13_lv_pmos w=1u l=1u ng=1
+xsteady_clear steady steady_hold vss vss sg13_lv_nmos w=1u l=1u ng=1
+xhold_p1 steady_hold in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xhold_p2 steady_hold ready vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xhold_n1 steady_hold in_window hold_nand vss sg13_lv_nmos w=1u l=1u ng=1
+xhold_n2 hold_nand ready vss vss sg13_lv_nmos w=1u l=1u ng=1
+xsteady_cap steady vss cap_cmim w=20u l=20u
+xsteady_inv_p steady_b steady vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xsteady_inv_n steady_b steady vss vss sg13_lv_nmos w=1u l=1u ng=1
+xsteady_ok_p steady_ok steady_b vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xsteady_ok_n steady_ok steady_b vss vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_p1 acquire steady_ok vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xacq_p2 acquire ready vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xacq_n1 acquire steady_ok acq_nand vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_n2 acq_nand ready vss vss sg13_lv_nmos w=1u l=1u ng=1
 xtrk_p track acquire vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xtrk_n track acquire vss vss sg13_lv_nmos w=1u l=1u ng=1
 
@@ -148,10 +195,10 @@ xfade_n_res acquire acquire_n vss rppd w=1u l=1155u b=0 $ 300 kOhm
 xfade_n_cap acquire_n vss cap_cmim w=82u l=82u $ 10 pF, 3 us
 xfade_p_res track acquire_p vss rppd w=1u l=1155u b=0
 xfade_p_cap acquire_p vss cap_cmim w=82u l=82u
+xfade_slow_res acquire acquire_slow vss rppd w=1u l=3850u b=0 $ 1 MOhm
+xfade_slow_cap acquire_slow vss cap_cmim w=82u l=82u $ 10 pF, 10 us
 
 * wait for the settled window
-xwin_inv_p window_b in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xwin_inv_n window_b in_window vss vss sg13_lv_nmos w=1u l=1u ng=1
 xsettle_src settle_mid keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ 50 nA into 2 pF, about 25 us
 xsettle_on settle window_b settle_mid vdd sg13_lv_pmos w=1u l=1u ng=1
 xsettle_clear settle window_b vss vss sg13_lv_nmos w=1u l=1u ng=1
@@ -180,7 +227,7 @@ xqb_n2 ready_b ready vss vss sg13_lv_nmos w=1u l=1u ng=1
 .subckt tia_input_sink vdd vss in dc_gate keep_gate
 * sink the DC input current
 xmdc in dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ long, low gm, saturated up to 1 uA
-xkeep in keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ servo unit, about 50 nA
+xkeep in keep_gate vdd vdd sg13_lv_pmos w=2u l=20u ng=2 $ two servo units, about 100 nA, well above the leakage at in at 85 C
 .ends tia_input_sink
 
 .subckt tia_core_amp vdd vss in vd bias_bleed bleed_f high_gain

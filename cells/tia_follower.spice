@@ -38,7 +38,7 @@ xm22 vg pseudo_gate vgref vss sg13_lv_nmos w=0.15u l=60u ng=1 $ W/L 1/4000 of M2
 xinvrp ready_b ready vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xinvrn ready_b ready vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xshort vg ready_b short_mid vss sg13_lv_nmos w=1u l=1u ng=1 $ long, so its off leakage stays far below the M22 current
-xshort_res short_mid vgref vss rppd w=1u l=4620u b=0 $ 1.2 MOhm, closes the loop through CC near 1 kHz, far below the servo crossover
+xshort_res short_mid vgref vss rppd w=1u l=2310u b=0 $ 600 kOhm, vg settles in 7 us, and the acquire loop crosses far above the 2 kHz corner it makes with CC
 
 * decouple the cascode driver gates
 xcasc_filter bias_source_cascode vdd cap_cmim w=37u l=37u $ 2 pF
