@@ -1,7 +1,7 @@
 * TIA linearity, 10 kOhm range, 0.3 Vpp at 37.5 MHz
 .include cells/tia.spice
 .include benches/photodiode.spice
-.param cpd=0.7p tramp=1u tsine=150u fsine=37.5meg isine=15u
+.param cpd=0.7p tramp=1u tsine=300u fsine=37.5meg isine=15u
 
 * Supply ramp, reference and range pin
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -19,7 +19,7 @@ cload out 0 0.5p
 
 * Time grid for the measured window
 * Its edges are breakpoints, so the solver keeps short steps there without a global maximum step.
-vgrid grid 0 pulse(0 1 150.2u 0.1n 0.1n 0.15n 0.5n)
+vgrid grid 0 pulse(0 1 300.2u 0.1n 0.1n 0.15n 0.5n)
 rgrid grid 0 1k
 
 .control
@@ -28,7 +28,7 @@ set nodes = ( v(in) v(xdut.vd) v(xdut.xfollower.vg) v(xdut.vsa) v(xdut.vsb) )
 set nodes = ( $nodes v(xdut.xfollower.vsbp) v(xdut.vo) v(out) v(xdut.xcore.xamp.x) )
 save $nodes
 
-tran 0.05n 150.8u 150.2134u 10n uic
+tran 0.05n 300.8u 300.2134u 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(out)

@@ -22,8 +22,8 @@ cload out 0 0.5p
 .control
 * reach the operating point through power-up
 * Newton cannot settle the servo's mode logic and ready latch from a cold start, so every operating
-* point below is the state at the end of 200 us of transient from zero with the supplies on.
-optran 0 0 0 50n 200u 0
+* point below is the state at the end of 300 us of transient from zero with the supplies on.
+optran 0 0 0 20n 300u 0
 op
 echo "vd_v = $&v(vd_core)"
 set wr_singlescale

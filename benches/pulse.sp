@@ -1,7 +1,7 @@
 * TIA pulse response through a range change
 .include cells/tia.spice
 .include benches/photodiode.spice
-.param cpd=0.7p tramp=1u tsettle=150u tswitch=200u
+.param cpd=0.7p tramp=1u tsettle=250u tswitch=300u
 .param ilow=0.2u wlow=30n ihigh=0.1u whigh=100n
 
 * Supply ramp and reference
@@ -30,7 +30,7 @@ cload out 0 0.5p
 
 .control
 save v(out) i(vsense) v(high_gain)
-tran 0.5n 261u 149u 10n uic
+tran 0.5n 361u 249u 10n uic
 let isig = i(vsense)
 set wr_singlescale
 set wr_vecnames

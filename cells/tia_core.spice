@@ -16,7 +16,9 @@ xrange_n range_10k high_gain vss vss sg13_lv_nmos w=1u l=1u ng=1
 
 * attenuate the error for the track pair
 * The pair sees a twentieth of the vd error, which keeps the track gains small with 10 nA branches.
-xdivider_top vd tap vss rppd w=1u l=1830u b=0 $ 475 kOhm
+xdivider_top vd divider_mid vss rppd w=1u l=1445u b=0 $ 375 kOhm
+xdivider_top2 divider_mid tap vss rppd w=1u l=385u b=0 $ 100 kOhm
+xdivider_acq vd acquire_n divider_mid vss sg13_lv_nmos w=1u l=1u ng=1 $ attenuation of 5 in acquire mode, so large errors slew at the full acquire current
 xdivider_bottom tap bias_vd vss rppd w=1u l=96u b=0 $ 25 kOhm
 xtap_cap tap vss cap_cmim w=26u l=26u $ 1 pF
 
@@ -138,15 +140,15 @@ xint_6 v_cap vss cap_cmim w=141u l=141u
 * The switches are PMOS devices, because an off NMOS device leaks nA into v_int at 85 C.
 xpreset_feed preset_bottom bias_bad vss vss sg13_lv_nmos w=4u l=1u ng=1
 xpreset_res preset_level preset_bottom vss rppd w=1u l=173u b=0 $ 45 kOhm, about 20 uA
-xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=800u l=2u ng=80 $ converter at 400 times its width, near 50 nA
-xpreset_degen vdd preset_source vss rppd w=4u l=7.7u b=0 $ 500 Ohm
+xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=1600u l=2u ng=160 $ converter at 400 times its width, near 50 nA
+xpreset_degen vdd preset_source vss rppd w=4u l=5.8u b=0 $ 375 Ohm
 xpreset_on preset_mid bias_good preset_level vdd sg13_lv_pmos w=40u l=0.5u ng=4
 xpreset_on2 v_cap bias_good preset_mid vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ charges 150 pF within 1 us
 xpreset_hold preset_mid bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1 $ puts the inner switch's gate 0.4 V above its source once off
 
 * convert the state to Mdc current
-xvi dc_gate v_int vi_source vdd sg13_lv_pmos w=2u l=2u ng=1 $ below 30 nA at the state's top at fast_hot
-xvi_degen vdd vi_source vss rppd w=1u l=770u b=0 $ 200 kOhm, 1.4 uA at the state's floor at slow_cold
+xvi dc_gate v_int vi_source vdd sg13_lv_pmos w=4u l=2u ng=1 $ well below the keep-alive current at the state's top at fast_hot
+xvi_degen vdd vi_source vss rppd w=1u l=577u b=0 $ 150 kOhm, over 1.3 uA at the state's floor at slow_hot
 xdc_diode dc_gate dc_gate vss vss sg13_lv_nmos w=1u l=16u ng=1 $ Mdc copies this diode
 
 * detect vd above and below the window

@@ -7,15 +7,15 @@ xc2a_1 in vsa cap_cmim w=12.85u l=12.85u $ 0.25 pF unit, C2a 1.0 pF sets R2 (C1a
 xc2a_2 in vsa cap_cmim w=12.85u l=12.85u
 xc2a_3 in vsa cap_cmim w=12.85u l=12.85u
 xc2a_4 in vsa cap_cmim w=12.85u l=12.85u
-xc1a_1 vsa vss cap_cmim w=26.17u l=26.17u $ 1.03 pF, C1a plus the node parasitics centres 80 dBOhm
-xc1a_2 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_3 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_4 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_5 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_6 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_7 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_8 vsa vss cap_cmim w=26.17u l=26.17u
-xc1a_9 vsa vss cap_cmim w=26.17u l=26.17u
+xc1a_1 vsa vss cap_cmim w=25.9u l=25.9u $ 1.01 pF, C1a plus the node parasitics centres the R2 span 0.16 dB below 80 dBOhm, which the pulse figure at the slow corners needs
+xc1a_2 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_3 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_4 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_5 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_6 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_7 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_8 vsa vss cap_cmim w=25.9u l=25.9u
+xc1a_9 vsa vss cap_cmim w=25.9u l=25.9u
 
 * path b, 100 kOhm, C2b three units and C1b nine blocks
 xc2b_1 in vsb cap_cmim w=8.2u l=8.2u $ 0.1 pF unit, C2b 0.3 pF
