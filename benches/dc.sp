@@ -1,6 +1,10 @@
 * TIA power-up and DC levels at three DC photocurrents
 .include cells/tia.spice
 .include benches/photodiode.spice
+
+* Ease the absolute tolerances
+* With the default 1 pA and 1 uV, ngspice stopped with "timestep too small" where the servo hands over to track mode.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .param cpd=0.7p tramp=1u
 
 * Supply ramp, reference and range pin

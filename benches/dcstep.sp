@@ -1,6 +1,10 @@
 * TIA recovery from DC photocurrent ramps and a step
 .include cells/tia.spice
 .include benches/photodiode.spice
+
+* Ease the absolute tolerances
+* With the default 1 pA and 1 uV, ngspice stopped with "timestep too small" where the servo hands over to track mode.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .param cpd=0.7p tramp=1u zt=10k
 .param tprobe=140u tspace=5u
 
