@@ -309,12 +309,12 @@ Crossings
 
 The design has no HBT, so hbt only follows the MOS corner. The whole sweep was run once on the first-cut circuit, and its results are in ``doc/design_review.rst`` (Crossings). At ``slow_cold_fast_passives`` ``ac10k`` reads 36.3 dBOhm, because the servo leaves vd at VDD on an operating point that ngspice reached only by its transient fallback.
 
-Signal path rework held back
-----------------------------
+Signal path rework
+------------------
 
-A rework of both signal paths was built for the third revision of the plan and then held back from this release. It is kept in the project history as the merge "Merge the signal path rework", followed by the commit that reverts it. With the first-cut servo and this rework together, the range change leaves ``vd`` saturated for 20 to 40 us, because the idle capacitor node of path a steps from its working level to its hold level and C2a (1 pF) carries that charge into ``in``. The first-cut servo then forces Mdc off and cycles, so the first 100 kOhm pulse of ``pulse`` at typical reads -7.2 dB and ``function_typical`` fails. Under mismatch several 100 kOhm samples lose the servo's operating point (``zt_100k_mismatch`` as low as 42.9 dBOhm). Both rows were met before, so the rework waits for the two-mode servo.
+Both signal paths were reworked for the third revision of the plan. The rework was first held back, because with the first-cut servo the range change left ``vd`` saturated for 20 to 40 us. The idle capacitor node of path a steps from its working level to its hold level, and C2a (1 pF) carries that charge into ``in``. The first-cut servo then forced Mdc off and cycled, so the first 100 kOhm pulse of ``pulse`` read -7.2 dB at typical. The rework is back in the cells together with the third-cut servo below, which takes the same charge back in acquire mode. C1a was later lowered from 1.03 to 1.01 pF a unit (see "Corners on the schematic").
 
-With an ideal servo in a harness deck, the rework meets every locked AC, loop, noise and step row at all five corners (schematic). The main values and figures are below, so that the rework can be brought back with the new servo.
+Before it was brought back, the rework was checked with an ideal servo in a harness deck, where it met every locked AC, loop, noise and step row at all five corners (schematic). The values and the harness figures are below.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +324,7 @@ With an ideal servo in a harness deck, the rework meets every locked AC, loop, n
    * - R2, follower currents
      - 1.03 kOhm, about 0.34 mA (path a) and 0.27 mA (path b), no sink beside R2
    * - C2a, C1a, C2b, C1b
-     - 1.0 pF, 9.3 pF, 0.3 pF, 34.6 pF (R2 (C1a + C2a) near 10.8 ns)
+     - 1.0 pF, 9.1 pF, 0.3 pF, 34.6 pF (R2 (C1a + C2a) near 10.4 ns)
    * - RSb
      - 0.5 kOhm with 5.5 pF across it
    * - Ccomp
@@ -353,7 +353,7 @@ The 10 kOhm linearity stays above 1 % because follower a's current swings by abo
 DC servo and start-up, second cut
 ---------------------------------
 
-This section covers the work on the two-mode servo and on ``bias_good``. Only the bias-good detector is in the cells. The servo and the input sink are still the first cut, because no second-cut servo both found its operating point and started up within the count of runs. The figures below come from the schematic. Runs marked "harness" are plain ngspice decks outside the project, with C2a set to 0.5 pF and C1a to 9.5 pF in a scratch copy of ``tia_feedback``.
+This section covers the work on the two-mode servo and on ``bias_good``. Only the bias-good detector is in the cells. Neither second-cut servo both found its operating point and started up within the count of runs, and both were replaced by the third cut. The figures below come from the schematic. Runs marked "harness" are plain ngspice decks outside the project, with C2a set to 0.5 pF and C1a to 9.5 pF in a scratch copy of ``tia_feedback``.
 
 Bias-good detector
 ~~~~~~~~~~~~~~~~~~
@@ -413,10 +413,242 @@ A second scheme had no mode logic in the loop. The excess current of the two win
 
 A four-device keep-alive stack (W1 L100, 21 to 33 nA) in place of the W0.15 keep-alive device of the first cut stopped the first-cut start-up at typical (vd 0.055 V and ready low at 200 us, signoff ``dc``), so it was reverted.
 
-What remains open
-~~~~~~~~~~~~~~~~~
+What the second cut left
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The two-mode servo, the ready latch, the start-up within 100 us at every corner and the servo branch-current table are not done. None of the corner, ``pulse``, ``ac10k``, ``ac100k``, DC-step, ramp or overload checks was run on a second-cut servo. A next attempt should keep every node of the servo on a conducting path and keep the mode change out of the DC equations, for example by making acquire mode change only currents that vanish at the operating point and by leaving no latch whose state the operating point depends on.
+Neither second-cut servo started up within the count of runs. The third cut below keeps every servo node on a conducting path, and its mode logic only selects currents, so it settles in transient. The operating-point search still fails on it, which the benches handle (see "Operating point from power-up").
+
+DC servo, third cut
+-------------------
+
+The servo in ``tia_servo`` integrates the error of ``vd`` against ``bias_vd`` on one pair in both modes. Acquire mode raises that pair's tail current and lowers its input attenuation, and track mode runs the same pair at its small tail. Both modes therefore settle at the same null, and a mode change leaves ``vd`` in place. A separate pair that sees ``vd`` unattenuated only decides the window. The figures in this section come from harness runs on the schematic unless a row names a signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Track mode
+     - Acquire mode
+   * - Input attenuation (divider from ``vd`` to ``bias_vd``)
+     - 20
+     - 5 (an NMOS switch shorts the upper 375 kOhm)
+   * - Integrating pair tail (W40 L10 NMOS pair)
+     - 100 nA at 100 kOhm, 300 nA at 10 kOhm
+     - 12 uA more, from its own reference line
+   * - Integrator output
+     - a quarter of the a side, against a sink of an eighth of the tail
+     - the same copy, against an eighth of the acquire tail as well
+   * - Proportional path
+     - a second attenuated pair, 50 nA (150 nA at 10 kOhm) into the Mdc diode
+     - Rz (74 kOhm) in series with the 180 pF state capacitor
+   * - Converter
+     - PMOS W4 L2 with 150 kOhm from vdd, into the Mdc diode
+     - same
+   * - Window
+     - leave at 100 mV from the detector pair's null
+     - enter at 50 mV
+
+The sinks are copies of the tail's own reference, built from the same four-unit stacks of W1 L20 devices as the tail, so they take back an eighth of the tail at every corner. A mirror of the pair's other side would have done the same job, but these NMOS devices are close to zero threshold at fast_hot, and at tens of nA such a mirror sits at 38 mV of drain voltage and does not mirror (harness). The acquire tail and its sink are faded together by switching their common reference line, and only then are their split switches opened. Each split switch has its midpoint pulled to vdd when off, which puts the inner device at a negative Vgs, because an off NMOS device of W1 L10 leaks 2.2 nA at ff and 85 C.
+
+Start-up runs in this order:
+
+1. While ``bias_good`` is low, a replica of the converter at 400 times its width presets the state to the level where Mdc carries about half the keep-alive current, and ``ready`` is held reset.
+2. The servo acquires with the follower gate held at ``vgref`` through the start-up short, which is now a switch with 600 kOhm of rppd in series. The short closes the main loop through CC near 2 kHz, so the acquire loop, which crosses near 60 to 200 kHz, sees the normal plant.
+3. After ``vd`` has stayed in the window for about 25 us, ``ready`` is set and the short opens. The acquire loop keeps ``vd`` in place while the follower gate settles.
+4. After another 8 us in the window, track mode starts. The acquire reference fades with 3 us, and the split switches follow with 10 us.
+
+A range change, an overload or a DC step that takes ``vd`` out of the 100 mV window returns the servo to acquire mode. ``ready`` stays set.
+
+Loop margins
+~~~~~~~~~~~~
+
+Track mode was measured by ``servo`` and ``servo10k`` in the last ``signoff run`` before this release (schematic). Acquire mode was measured with the modes forced by sources in a copy of the servo, with the loop broken at Mdc's gate (harness, typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - 100 kOhm
+     - 10 kOhm
+   * - Track, 1 nA, typical
+     - 82.2 deg at 14.4 kHz
+     - 82.3 deg at 13.6 kHz
+   * - Track, every corner and both currents
+     - at least 73.8 deg
+     - at least 80.9 deg (no value at typical with 1 uA)
+   * - Acquire, start-up short closed, 1 nA
+     - 54.9 deg at 227 kHz
+     - 60.7 deg at 113 kHz
+   * - Acquire, short open, 1 uA
+     - 47.0 deg at 613 kHz
+     - 66.5 deg at 247 kHz
+
+From the sizes, the integral gain in track mode is about 6e-4 A/(V s) at 100 kOhm, with the zero near a third of the crossover. In acquire mode it is about 0.1 A/(V s) at small errors, five times the plan's value, and the state slews at up to 1.5 uA into 180 pF. Two of the servo's ``servo`` runs at 1 uA (slow_hot and fast_hot) cross near 100 kHz, which is acquire mode, because their operating point after 300 us had not yet left it.
+
+Branch currents
+~~~~~~~~~~~~~~~
+
+Every biased branch of the servo, 10 kOhm range, track mode, 1 nA, after 300 us of power-up (harness). Branches that only carry current in acquire mode, during the preset, or in the logic are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - typical (nA)
+     - fast_hot (nA)
+     - slow_cold (nA)
+   * - reference from the filtered bleed line
+     - 2952.5
+     - 3934.2
+     - 2235.5
+   * - unit feed to the PMOS unit line
+     - 507.2
+     - 676.5
+     - 381.7
+   * - NMOS unit line
+     - 50.9
+     - 67.8
+     - 38.3
+   * - integrating pair tail (8 stacks)
+     - 101.3
+     - 136.0
+     - 74.4
+   * - integrating pair tail, 10 kOhm part (16 stacks)
+     - 202.0
+     - 270.9
+     - 148.4
+   * - integrating pair, a side
+     - 151.3
+     - 207.5
+     - 116.6
+   * - integrating pair, b side
+     - 152.0
+     - 199.3
+     - 106.2
+   * - copy into the state
+     - 37.8
+     - 51.8
+     - 29.1
+   * - sink from the state (one stack)
+     - 13.0
+     - 17.4
+     - 9.5
+   * - sink from the state, 10 kOhm part (each of two stacks)
+     - 12.9
+     - 17.4
+     - 9.5
+   * - cascode level of the copy
+     - 26.6
+     - 36.0
+     - 19.2
+   * - proportional pair tail
+     - 54.5
+     - 71.9
+     - 40.7
+   * - proportional pair tail, 10 kOhm part
+     - 109.0
+     - 143.8
+     - 81.4
+   * - proportional pair, a side
+     - 81.5
+     - 109.9
+     - 63.9
+   * - proportional pair, b side
+     - 81.9
+     - 105.5
+     - 58.2
+   * - proportional copy into the Mdc diode
+     - 49.6
+     - 63.9
+     - 35.1
+   * - proportional sink from the Mdc diode
+     - 52.0
+     - 72.7
+     - 40.2
+   * - detector pair tail
+     - 433.1
+     - 574.8
+     - 324.8
+   * - detector pair, a side
+     - 206.5
+     - 395.9
+     - 280.5
+   * - detector pair, b side
+     - 226.6
+     - 178.8
+     - 44.2
+   * - window comparator, high side, sink
+     - 58.9
+     - 112.0
+     - 73.0
+   * - window comparator, low side, sink
+     - 64.2
+     - 55.1
+     - 12.8
+   * - window comparator, high side, wide sink
+     - 152.1
+     - 296.2
+     - 212.8
+   * - window comparator, low side, wide sink
+     - 167.6
+     - 132.1
+     - 32.1
+   * - level follower of the acquire sink cascode
+     - 101.1
+     - 134.9
+     - 75.9
+   * - converter
+     - 95.6
+     - 135.5
+     - 73.0
+   * - Mdc diode
+     - 93.2
+     - 126.7
+     - 67.9
+   * - Mdc
+     - 98.1
+     - 132.2
+     - 72.1
+   * - keep-alive source
+     - 101.6
+     - 135.5
+     - 76.4
+
+The sinks from the state carry 9.5 nA at slow_cold, below the 10 nA rule, and stand in ``signoff/pending``.
+
+Null offsets
+~~~~~~~~~~~~
+
+In track mode at 1 nA, 10 kOhm range, ``vd`` settles 3 mV below ``bias_vd`` at typical, 31 mV above it at fast_hot and 51 mV above it at slow_cold (harness, after 300 us). The acquire null sat within 18 mV of the track null at typical. The spread comes mainly from the drain voltage of the PMOS copy into the state, which follows the state across its range. Both nulls lie well inside the 50 mV entry window of the detector pair, whose own offset is about 1.5 mV.
+
+Failures on the way
+~~~~~~~~~~~~~~~~~~~
+
+Each of these was met in harness runs and fixed as described.
+
+* A hard start-up short of about 10 kOhm closed the main loop through CC near 120 kHz, right where the servo crosses, and the servo's margin with the short fell to -7 deg. A resistive short moves that corner below the servo's band. At 200 kOhm the acquire loop kept only 5 to 16 deg, so 600 kOhm was kept, with Rz raised until the margin was above 50 deg.
+* A fixed proportional copy from the integrating pair carried its own copy offset of about 30 nA, which the integrator absorbed in acquire mode and had to give back after the fade. The change to track mode kicked ``vd`` by 200 mV and the servo cycled between its modes. Rz gives the proportional gain instead, and its drop is zero at the null.
+* With separate acquire and track pairs, the two nulls were up to 115 mV apart, so the loop never entered its window on some runs. Both modes now use one pair.
+* The acquire sink ran at 0.8 V of drain voltage against 0.4 V for the acquire tail, and even at L = 20 um that gave 10 % more current and a null 250 mV away. Its cascode now copies the tail node's level.
+* The state's preset switch, a W4 L0.5 NMOS, leaked 1 nA at typical, which moved the track null by 150 mV. The preset switches are PMOS, split, with the midpoint held at vss.
+* The pull-ups of the split switches came on while the faded switches still conducted and drove current from vdd into the state. A low-threshold inverter now turns them on only below 0.25 V of the fade signal.
+* The first converter, an NMOS at W4 L1, could not be turned fully off at fast_hot, and at slow_hot it could not reach 1.1 uA. The PMOS converter at W4 L2 with 150 kOhm spans 40 nA to over 1.3 uA.
+* The keep-alive source of 50 nA was smaller than what leaks out of ``in`` at fast_hot, so ``vd`` sat above its window with Mdc off. The keep-alive source is two W1 L20 units, about 100 nA.
+
+Operating point from power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's operating-point search (gmin stepping, source stepping and its short transient fallback) does not find the run state of this servo at any corner. Nodesets on the logic nodes, on ``vd`` and on the state did not help, and neither did a shunt resistance on every node. With a failed search the AC benches read 25 to 51 dBOhm. The op benches (``ac10k``, ``ac100k``, ``noise100k``, ``loop10k``, ``loop100k``, ``servo``, ``servo10k``) therefore set ``optran 0 0 0 20n 300u 0``, so that each operating point is the end of a 300 us transient from zero with the supplies on. That is the state the amplifier reaches by its own power-up, not one picked by the solver. A 50 ns step failed with "timestep too small" at some corners, and a supply ramp inside the transient left the circuit in mid start-up, so neither is used. Each operating point costs about 45 s.
+
+Pulse figure at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With C1a at 1.03 pF a unit, the 10 kOhm pulses of ``pulse`` read +1.01 dB at slow_cold and +1.11 dB at slow_hot against 10 kOhm, although ``ac10k`` gave 80.84 and 80.95 dBOhm there (signoff run). The pulse figure sits about 0.15 dB above the AC figure at those corners, and the R2 span leaves no room for it. C1a was lowered to 1.01 pF a unit, which moves the 10 kOhm range down by about 0.16 dB.
+
+Corners on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With this servo and the reworked paths, the ``signoff run`` before this release met ``zt_10k``, ``bw_10k``, ``bw_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``stability_10k``, ``stability_100k`` and ``stability_servo`` at all five corners, and both mismatch rows (79.91 to 80.04 dBOhm and 99.96 to 100.14 dBOhm). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range, and slow_hot a 21 dB peak in the 100 kOhm range, whose cause is not found yet. At slow_cold the full-scale sine of ``linear10k`` and ``linear100k`` takes the core off its operating point, so the swing table of the plan could not be measured there. ``function`` reads 1.006 dB at fast_cold. Its two attempts were C1a at 1.03 pF a unit (slow_hot 1.108 dB) and 1.01 pF (fast_cold 1.006 dB), and the spread of the pulse figure over the corners, 1.8 to 2.0 dB, leaves almost no room for a third.
 
 Splitting the core moved an operating point
 -------------------------------------------

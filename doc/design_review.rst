@@ -91,7 +91,7 @@ The plan was reviewed before design work began, and the faults below were report
 Review of the first cut and of the third revision
 -------------------------------------------------
 
-The first cut was reviewed at its landing by reading its netlists and running its benches at the failing corners (R16 to R24), and the third revision of the plan that answers those faults was reviewed once more by reading and hand calculation (R25 to R29). A second review of the plan added four cases (S1 to S4). This release holds the new benches and project rows that cover these faults. The rebuilt servo and start-up are not in it, and the reworked signal paths are held back (``doc/design_notes.rst``, "Signal path rework held back"), so every fault below that needs them is still open. Results of this release come from the ``signoff run`` in CI, on the schematic, at the locked corners. Results marked "rework, harness" come from harness decks of the held-back paths with an ideal servo, on the schematic.
+The first cut was reviewed at its landing by reading its netlists and running its benches at the failing corners (R16 to R24), and the third revision of the plan that answers those faults was reviewed once more by reading and hand calculation (R25 to R29). A second review of the plan added four cases (S1 to S4). This release holds the third-cut servo with its latched start-up and the reworked signal paths (``doc/design_notes.rst``, "DC servo, third cut" and "Signal path rework"). Results come from the last ``signoff run`` before this release, on the schematic, at the locked corners, unless they name a harness run.
 
 .. list-table::
    :header-rows: 1
@@ -104,79 +104,79 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - Result
    * - R16
      - The servo integrates on 1 to 60 pA, which a narrow mirror device's leakage swamps at 85 C. The integrator node is pinned and the 10 kOhm range reads 30 dBOhm.
-     - Every servo branch at least 10 nA, no servo DC-path device narrower than 1 um (two-mode servo, not built yet).
+     - Every servo branch at least 10 nA, no servo DC-path device narrower than 1 um.
      - ``dc``, ``ac10k``, ``ac100k`` at slow_hot and fast_hot
-     - Open. fast_hot reads 45.7 dBOhm (10 kOhm) and 70.5 dBOhm (100 kOhm).
+     - Fixed for the locked rows at 85 C: fast_hot reads 79.10 dBOhm (10 kOhm) and 99.05 dBOhm (100 kOhm). The servo's smallest branch is 12.9 nA at typical and 17.4 nA at fast_hot, but 9.5 nA at slow_cold, which stays listed.
    * - R17
      - The servo's V-to-I zero is a difference of two currents trimmed at typical. At slow_cold Mdc is starved, ``in`` climbs and vd falls to 16 mV.
-     - A bias current is taken back out by a matched copy of the same reference, and the integrator state is clamped (not built yet).
+     - A bias current is taken back out by a matched copy of the same reference, and the integrator state is clamped.
      - ``dc`` at slow_cold
-     - Open. ``dc`` at slow_cold ends with vd at 16 mV and ``in`` at 0.93 V.
+     - Fixed. The sinks are copies of the tail's own reference, and the state is preset and bounded by its copy and sink. ``dc`` at slow_cold sets ``ready`` 113 us after the ramp.
    * - R18
      - The window detector forces Mdc off and the start-up short follows it, which makes a relaxation oscillator at the fast corners, keeps the short on at slow_cold and treats an overload as a power-up.
-     - The detector only selects the servo's mode, and ``ready`` is latched (not built yet).
+     - The detector only selects the servo's mode, and ``ready`` is latched.
      - ``dc`` at every corner, ``overload``
-     - Open. ``overload`` at typical: ``in`` reaches 2.20 V at 10 kOhm and recovery takes 105 us (51 us at 100 kOhm). The other corners are refused because the amplifier is off before the pulse.
+     - Fixed in the circuit: the detector only selects the mode, and ``ready`` is latched. ``overload`` still recovers too slowly (93 to 150 us at 100 kOhm, not within the 150 us run at 10 kOhm) and ``in`` reaches 1.72 to 1.80 V at 10 kOhm, so those rows stay open.
    * - R19
      - A DC photocurrent ramp of 2 nA/us loses vd near 10 nA for good.
-     - Acquire mode with about a hundred times the track integral gain (not built yet).
+     - Acquire mode with about a hundred times the track integral gain.
      - ``dcstep``
-     - Open. At typical ``in`` rises to 2.03 V and the probes are not back within 1 dB for 10 us after any disturbance. The other corners are refused.
+     - Partly. ``dcstep`` recovers in 9 us at fast_cold and 14 us at typical, but 70 us at fast_hot and 89 us at slow_cold.
    * - R20
      - The servo loop peaks 13.8 dB above mid-band at 4 kHz in the 10 kOhm range.
      - Track-mode crossover 5 to 20 kHz with its zero near a quarter of it, and a project row on the peak.
      - ``ac10k``, ``ac100k`` (``lf_peak_db``), ``servo10k``
-     - Open. ``lf_peak_10k`` reads 14.1 dB at typical and 1.31 dB at 100 kOhm. ``stability_servo_10k`` holds 51 deg or more at four corners and has no valid loop at fast_hot.
+     - Open at the ss corners. ``lf_peak_10k`` reads 0.62 dB at typical and at most 0.57 dB at the fast corners, but 6.7 dB at slow_cold and 6.1 dB at slow_hot. ``stability_servo_10k`` holds 80.9 deg or more in nine of ten runs.
    * - R21
      - R2 (C1a + C2a) of 1.66 ns needs 0.77 Vpp at vsa for a 0.3 Vpp output at 37.5 MHz.
-     - R2 (C1a + C2a) near 10.8 ns (rework, held back).
+     - R2 (C1a + C2a) near 10.8 ns.
      - ``linear10k`` at slow_cold
-     - Open in this release (the servo loses vd at slow_cold). Rework, harness: 1.54 % at slow_cold, with vsa between 0.59 and 0.70 V.
+     - Open. The reworked path is in the cells, but at slow_cold the full-scale sine takes the core off its operating point, so ``linearity_10k`` gives no value there. Rework with an ideal servo, harness: 1.54 %.
    * - R22
      - RSb of 0.9 kOhm makes vsb' swing 0.46 Vpp at full scale.
-     - RSb of 0.5 kOhm with 5.5 pF across it (rework, held back).
+     - RSb of 0.5 kOhm with 5.5 pF across it.
      - ``linear100k`` at slow_cold
-     - Open in this release. Rework, harness: 0.79 % at slow_cold, vsb' between 0.55 and 0.78 V.
+     - Open, for the same reason as R21 (``linear100k`` at slow_cold gives no value). Rework with an ideal servo, harness: 0.79 %.
    * - R23
      - The follower sources' cascode gate line, held by a diode alone, gives the 10 kOhm step a 29 ns tail.
-     - A local NMOS follower drives each path's cascode gate (rework, held back).
+     - A local NMOS follower drives each path's cascode gate.
      - ``step10k``
-     - Open in this release (70 ns, not settled, at typical with 0.5 uA). Rework: 8.5 to 9.7 ns at typical (``signoff sim``), at most 14.4 ns at every corner (harness).
+     - Fixed. ``settling_10k`` is at most 17.7 ns and ``overshoot_10k`` at most 7.6 % over the 15 runs.
    * - R24
      - The step bench used 0.25 uA instead of the locked 0.5 uA.
      - ``step10k`` uses 0.5 uA.
      - ``step10k``
-     - Fixed. The first-cut 10 kOhm path leaves its window with the locked step (15 % overshoot and no settling at typical), which the rework answers.
+     - Fixed. With the reworked path the locked step gives 2.0 to 7.6 % overshoot and 7.5 to 17.7 ns settling.
    * - R25
      - Releasing M22's short at ``bias_good`` fixes CC's charge before the servo has moved vd, so vg ends 0.5 V high and decays over milliseconds.
-     - ``ready`` latch, reset while ``bias_good`` is low, set once when the servo first brings vd into its window (not built yet; the ``bias_good`` detector is built).
+     - ``ready`` latch, reset while ``bias_good`` is low, set once when the servo first brings vd into its window.
      - ``dc`` at every corner with 0, 1 nA and 1 uA, ``startup_mismatch``
-     - Open. ``startup`` is not met at any corner.
+     - Built. ``ready`` is set 46 to 114 us after the ramp with 0 and 1 nA and 88 to 169 us with 1 uA (``dc``). ``startup`` still reads 299 us, because nodes drift by more than 1 mV after the short opens.
    * - R26
      - Acquire mode with ten times both gains slews only about 1.8 nA/us, so 1 uA at power-up takes about 0.5 ms.
-     - Acquire integral gain near 2e-2 A/(V s) (not built yet).
+     - Acquire integral gain near 2e-2 A/(V s).
      - ``dc`` with 1 uA, ``dcstep``, ``servo``, ``servo10k``
-     - Open. With 1 uA, vd ends near 13 mV at typical.
+     - Built, with an acquire integral gain near 0.1 A/(V s) and the attenuation lowered from 20 to 5 in acquire mode. With 1 uA the servo takes the current over at every corner, and ``ready`` is set 88 to 169 us after the ramp.
    * - R27
      - A mode change that carries the integrator over still steps the proportional current, and the track loop's answer leaves the window, so the modes cycle.
-     - Bumpless change (not built yet).
+     - Bumpless change.
      - ``dcstep``, ``overload``, ``dc``
-     - Open.
+     - Built. Both modes integrate at one pair's null, the acquire reference fades before its switches open, and the proportional part of acquire mode is a resistor whose drop vanishes at the null. The servo no longer cycles between its modes in ``dc``.
    * - R28
      - The idle 100 kOhm follower follows vg below its 10 kHz pole and returns its C1b current into R2, so the 10 kOhm range reads +1.6 dB at 100 kHz.
-     - The idle follower's gate goes to vdd and its source and cascode gate are off, so it cannot conduct (rework, held back).
+     - The idle follower's gate goes to vdd and its source and cascode gate are off, so it cannot conduct.
      - ``ac10k`` at fast_hot (``ripple_db``, ``lf_peak_db``)
-     - Open in this release. Rework, harness: 10 kOhm ripple at most 0.85 dB at every corner.
+     - Fixed at fast_hot: ``ripple_10k`` reads 0.62 dB and ``lf_peak_10k`` 0.57 dB there.
    * - R29
      - Follower a's pole is only 1.0 to 1.4 times the fast_cold crossover, so the step overshoots 11 to 16 % at 0.4 pF.
-     - Follower a at 0.34 mA into 1.03 kOhm, with a zero from the resistor in series with Ccomp (rework, held back; the plan's sink beside R2 was measured as too nonlinear).
+     - Follower a at 0.34 mA into 1.03 kOhm, with a zero from the resistor in series with Ccomp (the plan's sink beside R2 was measured as too nonlinear).
      - ``step10k`` and ``loop10k`` at fast_cold, 0.4 pF
-     - Open in this release. Rework, harness: overshoot at most 8.8 % at every corner, loop margin at least 59.1 deg.
+     - Fixed. ``overshoot_10k`` at fast_cold with 0.4 pF is 5.7 %, and ``loop10k`` holds at least 60.3 deg over the corners.
    * - S1
      - Follower a at 1.2 mA in weak inversion is millimetres wide. Its gate left on vg in the 100 kOhm range would add over 1 pF to vd against a 0.35 pF budget, and its capacitance at vo adds a pole to the 10 kOhm range.
-     - The idle follower's gate is switched off vg, and R2 C(vo) is counted in the 10 kOhm bandwidth (rework, held back).
+     - The idle follower's gate is switched off vg, and R2 C(vo) is counted in the 10 kOhm bandwidth.
      - ``ac100k``, ``loop100k``, ``ac10k``
-     - Open in this release. Rework, harness: the idle 300 um M2a would add about 0.4 pF, which the switch removes. C(vo) near 0.42 pF puts a pole near 370 MHz, and the 10 kOhm bandwidth stays at least 165.8 MHz.
+     - Fixed. The idle follower's gate is switched off vg, and the 10 kOhm bandwidth is at least 187 MHz over the corners.
    * - S2
      - The transimpedance, bandwidth, ripple and noise rows must hold extracted, but each drawn block would be judged alone. A 0.1 pF wiring excess at vsa raises the 10 kOhm gain by 0.16 dB at slow_hot while every block passes on its own.
      - Every extracted row runs on the extracted core, follower and feedback netlists together.
@@ -184,14 +184,14 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - Not built yet (no block is drawn). Listed in ``signoff/pending``.
    * - S3
      - A servo offset of +4 mV against a comparator offset of -4 mV with a +-5 mV window never releases the start-up short, and 16 AC samples miss a 1 % failure.
-     - Settling is detected at the servo's own input pair, the release is latched and reaches the follower through ``ready`` (not built yet).
+     - Settling is detected at the servo's own input pair, the release is latched and reaches the follower through ``ready``.
      - ``startup_mismatch`` (``dc`` under 16 samples)
-     - Open. With the first-cut servo 11 of 16 samples never set ``ready`` at typical (``dc`` with 1 nA).
+     - Still open, listed. Entry into track mode is decided by a detector pair centred on the null where acquire mode settles, and ``ready`` is latched and reaches the follower. ``dc`` under 16 samples at typical sets ``ready`` in every sample, but ``startup_mismatch`` reads 299 us because the nodes still drift after the release.
    * - S4
      - The core's 0.1 mA load cannot drive C(vd) at the 10 kOhm full-scale swing, so M4 cuts off in each cycle and vd slews.
-     - M3 beside R1 for 0.2 mA of load at slow_cold, with the bleed cut to 19 units (rework, held back).
+     - M3 beside R1 for 0.2 mA of load at slow_cold, with the bleed cut to 19 units.
      - ``linear10k`` at slow_cold
-     - Open in this release. Rework, harness: vd swings between 0.55 and 0.70 V at slow_cold without M4 cutting off.
+     - Fixed in the circuit (M3 gives 0.2 mA of load at slow_cold), but ``linear10k`` at slow_cold gives no value yet, so the swing at full scale is not measured on the whole amplifier there.
 
 Crossings
 ---------
