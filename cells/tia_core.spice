@@ -143,7 +143,7 @@ xpreset_res preset_level preset_bottom vss rppd w=1u l=173u b=0 $ 45 kOhm, about
 xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=1600u l=2u ng=160 $ converter at 400 times its width, near 50 nA
 xpreset_degen vdd preset_source vss rppd w=4u l=5.8u b=0 $ 375 Ohm
 xpreset_on preset_mid bias_good preset_level vdd sg13_lv_pmos w=40u l=0.5u ng=4
-xpreset_on2 v_cap bias_good preset_mid vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ charges 150 pF within 1 us
+xpreset_on2 v_cap bias_good preset_mid vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ charges 180 pF within about 1 us
 xpreset_hold preset_mid bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1 $ puts the inner switch's gate 0.4 V above its source once off
 
 * convert the state to Mdc current

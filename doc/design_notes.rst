@@ -440,7 +440,7 @@ The servo in ``tia_servo`` integrates the error of ``vd`` against ``bias_vd`` on
      - the same copy, against an eighth of the acquire tail as well
    * - Proportional path
      - a second attenuated pair, 50 nA (150 nA at 10 kOhm) into the Mdc diode
-     - Rz (74 kOhm) in series with the 180 pF state capacitor
+     - Rz (120 kOhm) in series with the 180 pF state capacitor
    * - Converter
      - PMOS W4 L2 with 150 kOhm from vdd, into the Mdc diode
      - same
