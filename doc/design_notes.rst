@@ -648,7 +648,27 @@ With C1a at 1.03 pF a unit, the 10 kOhm pulses of ``pulse`` read +1.01 dB at slo
 Corners on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With this servo and the reworked paths, the ``signoff run`` before this release met ``zt_10k``, ``bw_10k``, ``bw_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``stability_10k``, ``stability_100k`` and ``stability_servo`` at all five corners, and both mismatch rows (79.91 to 80.04 dBOhm and 99.96 to 100.14 dBOhm). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range, and slow_hot a 21 dB peak in the 100 kOhm range, whose cause is not found yet. At slow_cold the full-scale sine of ``linear10k`` and ``linear100k`` takes the core off its operating point, so the swing table of the plan could not be measured there. ``function`` reads 1.006 dB at fast_cold. Its two attempts were C1a at 1.03 pF a unit (slow_hot 1.108 dB) and 1.01 pF (fast_cold 1.006 dB), and the spread of the pulse figure over the corners, 1.8 to 2.0 dB, leaves almost no room for a third.
+With this servo and the reworked paths, the ``signoff run`` before this release met ``zt_10k``, ``bw_10k``, ``bw_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``stability_10k``, ``stability_100k`` and ``stability_servo`` at all five corners, and both mismatch rows (79.91 to 80.04 dBOhm and 99.96 to 100.14 dBOhm). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range, and slow_hot a 21 dB peak in the 100 kOhm range. Their cause is given below. At slow_cold the full-scale sine of ``linear10k`` and ``linear100k`` takes the core off its operating point, so the swing table of the plan could not be measured there. ``function`` reads 1.006 dB at fast_cold. Its two attempts were C1a at 1.03 pF a unit (slow_hot 1.108 dB) and 1.01 pF (fast_cold 1.006 dB), and the spread of the pulse figure over the corners, 1.8 to 2.0 dB, leaves almost no room for a third.
+
+Low-frequency peak at the ss corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The peak comes from the output resistance Ro of the follower current sources at the capacitor nodes, not from the servo. Every current that Ro draws at ``vsa`` ends in M2a and R2, so the 10 kOhm range reads
+
+::
+
+   Zt = R2 (1 + C1a/C2a) + R2 / (s C2a Ro)
+
+The second term is a boost that rises below 1/(2 pi Ro (C1a + C2a)). The harness ran ``ac10k`` at slow_cold and typical with the node levels printed after the 300 us optran (schematic). At slow_cold M5a has 0.179 V of Vds against 0.154 V of Vdsat (gds 102 uS), and M5Ca has gm 5.9 mS and gds 115 uS, so Ro is about 0.5 MOhm and the corner about 32 kHz. The response reads 83.3 dBOhm at 31.6 kHz and 87.4 dBOhm at 3 kHz against 80.7 dBOhm mid-band. At typical Ro is about 1.2 MOhm and the boost is +0.6 dB at 31.6 kHz. The servo was checked in the same runs from the AC current of Mdc: its loop crosses near 10 kHz with 83 deg of margin at both corners, and its sensitivity peaks at +0.3 dB, so it adds almost nothing to the peak.
+
+In the 100 kOhm range at slow_hot the follower gate sits at 0.393 V instead of near 0.2 V, so ``vsbp`` is 0.879 V and M5Cb is in triode (Vds 0.057 V against 0.165 V of Vdsat). Ro collapses there, which gives the 21 dB peak and the readings of ``zt_100k`` and ``ripple_100k`` at that corner. In the same run ``vd`` sits 180 mV above ``bias_vd``, a null offset of the servo's copies in the 100 kOhm range at 85 C.
+
+As a budget, with the servo's sensitivity as it is, each source needs Ro above about 3 MOhm at every corner for ``lf_peak_10k`` and ``ripple_10k``, with the full-scale swing at ``vsa`` (about +-65 mV at 37.5 MHz) still inside the cascode's saturation window at slow_cold. A gain-boosted cascode, whose booster only has to work below a few MHz, is the expected fix. It is not built yet, and these rows stay in ``signoff/pending``.
+
+Pulse after the range change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_cold the first 100 kOhm pulse of ``pulse``, 20 us after the range change, reads -1.006 dB, and the two later ones read -0.82 dB (CI ``signoff run``, schematic). ``function`` misses by this transient of the range change, not by the spread of the settled figures, which lie between -0.85 dB (fast_cold, 10 kOhm) and +0.99 dB (slow_hot, 100 kOhm). The node that is still settling 20 us after the change has not been found yet.
 
 Splitting the core moved an operating point
 -------------------------------------------
