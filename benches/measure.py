@@ -690,6 +690,87 @@ def measure_dc(time, current, nodes, vdd, ramp_end, window=None):
     return figures
 
 
+# Servo hold in track mode
+
+HOLD_RUN_S = 1e-3
+HOLD_MIN_POINTS = 1000
+HOLD_MAX_GAP_S = 1e-6
+TRACK_BAND = 0.1
+
+
+def low_time(time, values, level):
+    # Split each segment that crosses the level at its interpolated crossing
+    left, right = values[:-1] - level, values[1:] - level
+    span = np.diff(time)
+    both = (left < 0) & (right < 0)
+    crossing = (left < 0) != (right < 0)
+    share = np.zeros(span.size)
+    share[both] = 1.0
+    share[crossing] = np.where(left[crossing] < 0, left[crossing], right[crossing]) / (
+        left[crossing] - right[crossing])
+    return float(np.sum(np.abs(share) * span))
+
+
+def count_falls(values, level, band):
+    # Count a fall when the signal drops below the level. The signal must climb above the
+    # level plus the band before another fall counts, which keeps noise at the level to one.
+    armed = values[0] > level
+    falls = 0
+    for value in values[1:]:
+        if armed and value < level:
+            falls += 1
+            armed = False
+        elif not armed and value > level + band:
+            armed = True
+    return falls
+
+
+def measure_hold(time, vd, bias_vd, track, out, vdd, start):
+    # Refuse a run that does not cover the window
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(
+            f"window start {start:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    if time[-1] < (start + HOLD_RUN_S) * (1 - 1e-9):
+        raise MeasureError(
+            f"run ends at {time[-1] * 1e3:.4g} ms, before the window start plus "
+            f"{HOLD_RUN_S * 1e3:g} ms ({(start + HOLD_RUN_S) * 1e3:.4g} ms)")
+
+    # Cut the window, with its first point interpolated at the start
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    if times.size < HOLD_MIN_POINTS:
+        raise MeasureError(
+            f"{times.size} points in the window, fewer than {HOLD_MIN_POINTS}")
+    gap = float(np.max(np.diff(times)))
+    if gap > HOLD_MAX_GAP_S:
+        raise MeasureError(
+            f"a step of {gap * 1e6:.3g} us in the window, longer than "
+            f"{HOLD_MAX_GAP_S * 1e6:g} us, could hide a mode change")
+    window = {name: np.concatenate(([np.interp(start, time, values)], values[inside]))
+              for name, values in (("vd", vd), ("bias_vd", bias_vd), ("track", track), ("out", out))}
+
+    # Find the largest offset of vd on either side
+    offset = window["vd"] - window["bias_vd"]
+    lowest, highest = float(np.min(offset)), float(np.max(offset))
+    progress(f"hold: vd - bias_vd from {lowest * 1e3:+.2f} to {highest * 1e3:+.2f} mV "
+             f"over {times[0] * 1e3:.4g} to {times[-1] * 1e3:.4g} ms")
+
+    # Count the exits from track mode and time acquire mode
+    exits = count_falls(window["track"], vdd / 2, TRACK_BAND * vdd)
+    acquire = low_time(times, window["track"], vdd / 2)
+    progress(f"hold: {exits} exits from track mode, {acquire * 1e6:.4g} us in acquire mode")
+
+    # Measure the wander of the output
+    wander = float(np.max(window["out"]) - np.min(window["out"]))
+    progress(f"hold: out from {np.min(window['out']):.5f} to {np.max(window['out']):.5f} V")
+    return {
+        "vd_offset_mv": max(-lowest, highest) * 1e3,
+        "track_exits": exits,
+        "acquire_us": acquire * 1e6,
+        "out_wander_mv": wander * 1e3,
+    }
+
+
 def sanitise(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
@@ -809,6 +890,13 @@ def kind_dc(directory, options):
     return figures
 
 
+def kind_hold(directory, options):
+    table = read_table(os.path.join(directory, "hold.txt"), "time")
+    columns = [table.column(name) for name in
+               ("v(xdut.vd)", "v(xdut.bias_vd)", "v(xdut.xcore.xservo.track)", "v(out)")]
+    return measure_hold(table.scale, *columns, require(options, "vdd"), require(options, "t_start"))
+
+
 KINDS = {
     "ac": kind_ac,
     "noise": kind_noise,
@@ -818,6 +906,7 @@ KINDS = {
     "recover": kind_recover,
     "loop": kind_loop,
     "dc": kind_dc,
+    "hold": kind_hold,
 }
 
 
@@ -844,6 +933,7 @@ def main(argv=None):
                         help="dc: NODE must end within VOLTS of REFERENCE for the run to count as started")
     parser.add_argument("--also", action="append", metavar="FILE=PREFIX",
                         help="dc: another run in the same folder, its figures prefixed")
+    parser.add_argument("--t-start", type=float, help="hold: start of the window (s)")
     options = parser.parse_args(argv)
 
     directory = options.dir or os.environ.get("SIGNOFF_DIR")

@@ -998,3 +998,166 @@ def test_cli_needs_folder(monkeypatch):
     result = run_cli("ac")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# Servo hold
+
+HOLD_VDD = 1.26
+HOLD_START = 0.5e-3
+
+
+def hold_time(stop=1.5e-3, step=100e-9):
+    return np.linspace(0, stop, int(round(stop / step)) + 1)
+
+
+def low_pulses(time, pulses, vdd=HOLD_VDD, edge=1e-6):
+    # Drop to zero over one edge at each start and climb back over one edge at each end
+    track = np.full(time.size, vdd)
+    for start, stop in pulses:
+        track = np.minimum(track, np.interp(
+            time, [start - edge / 2, start + edge / 2, stop - edge / 2, stop + edge / 2],
+            [vdd, 0, 0, vdd], left=vdd, right=vdd))
+    return track
+
+
+def bump(time, centre, width, height):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+def hold_run(sign=1, stop=1.5e-3):
+    time = hold_time(stop)
+    bias_vd = np.full(time.size, 0.65)
+    vd = (bias_vd + bump(time, 0.2e-3, 5e-6, -0.3)
+          + sign * bump(time, 0.7e-3, 5e-6, -0.07) + sign * bump(time, 1.1e-3, 5e-6, 0.04))
+    pulses = [(0.3e-3, 0.32e-3), (0.6e-3, 0.61e-3), (0.9e-3, 0.93e-3), (1.2e-3, 1.25e-3)]
+    track = low_pulses(time, pulses)
+    out = 0.65 + 0.004 * np.sin(2 * math.pi * time / 77e-6) + bump(time, 0.1e-3, 5e-6, 0.2)
+    return time, vd, bias_vd, track, out
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_known_answer(sign):
+    figures = measure.measure_hold(*hold_run(sign), HOLD_VDD, HOLD_START)
+    assert figures["vd_offset_mv"] == pytest.approx(70, abs=0.05)
+    assert figures["track_exits"] == 3
+    assert figures["acquire_us"] == pytest.approx(10 + 30 + 50, abs=1e-3)
+    assert figures["out_wander_mv"] == pytest.approx(8, abs=0.01)
+
+
+def test_hold_offset_against_bias_vd():
+    # Fold every excursion upward, then shift bias_vd so the positive side wins
+    time, vd, bias_vd, track, out = hold_run()
+    upward = measure.measure_hold(time, bias_vd + np.abs(vd - bias_vd) * (time > 0.5e-3),
+                                  bias_vd, track, out, HOLD_VDD, HOLD_START)
+    assert upward["vd_offset_mv"] == pytest.approx(70, abs=0.05)
+    time, vd, bias_vd, track, out = hold_run()
+    shifted = measure.measure_hold(time, vd, bias_vd - 0.02, track, out, HOLD_VDD, HOLD_START)
+    assert shifted["vd_offset_mv"] == pytest.approx(60, abs=0.05)
+
+
+def test_hold_track_threshold_at_mid_supply():
+    # A dip to 0.45 VDD is an exit, one to 0.55 VDD is not
+    time, vd, bias_vd, _, out = hold_run()
+    track = low_pulses(time, [(0.7e-3, 0.72e-3)])
+    deep = HOLD_VDD - 0.55 * (HOLD_VDD - track)
+    shallow = HOLD_VDD - 0.45 * (HOLD_VDD - track)
+    assert measure.measure_hold(time, vd, bias_vd, deep, out, HOLD_VDD, HOLD_START)["track_exits"] == 1
+    assert measure.measure_hold(time, vd, bias_vd, shallow, out, HOLD_VDD, HOLD_START)["track_exits"] == 0
+
+    # The same dip to 0.6 V is an exit at 1.26 V and not at 1.14 V
+    dip = HOLD_VDD - (HOLD_VDD - 0.6) / HOLD_VDD * (HOLD_VDD - track)
+    assert measure.measure_hold(time, vd, bias_vd, dip, out, 1.26, HOLD_START)["track_exits"] == 1
+    assert measure.measure_hold(time, vd, bias_vd, dip, out, 1.14, HOLD_START)["track_exits"] == 0
+
+
+def test_hold_noisy_edge_counts_once():
+    time, vd, bias_vd, _, out = hold_run()
+    track = np.interp(time, [0, 0.8e-3, 0.9e-3, 1.5e-3], [HOLD_VDD, HOLD_VDD, 0, 0])
+    noisy = track + 0.05 * np.sin(2 * math.pi * time / 1.3e-6)
+    level = HOLD_VDD / 2
+    crossings = np.count_nonzero(np.diff((noisy < level).astype(int)) == 1)
+    assert crossings > 5
+    figures = measure.measure_hold(time, vd, bias_vd, noisy, out, HOLD_VDD, HOLD_START)
+    assert figures["track_exits"] == 1
+    assert figures["acquire_us"] == pytest.approx(650, abs=1)
+
+
+def test_hold_low_all_along():
+    time, vd, bias_vd, _, out = hold_run()
+    figures = measure.measure_hold(time, vd, bias_vd, np.zeros(time.size), out, HOLD_VDD, HOLD_START)
+    assert figures["track_exits"] == 0
+    assert figures["acquire_us"] == pytest.approx(1000, abs=1e-6)
+
+
+def test_hold_low_at_window_start():
+    # Track mode starts late in the window and never leaves it
+    time, vd, bias_vd, _, out = hold_run()
+    track = low_pulses(time, [(0.4e-3, 0.8e-3)])
+    figures = measure.measure_hold(time, vd, bias_vd, track, out, HOLD_VDD, HOLD_START)
+    assert figures["track_exits"] == 0
+    assert figures["acquire_us"] == pytest.approx(300, abs=1e-3)
+
+
+def test_hold_run_too_short():
+    with pytest.raises(measure.MeasureError, match="before the window start plus 1 ms"):
+        measure.measure_hold(*hold_run(stop=1.45e-3), HOLD_VDD, HOLD_START)
+
+
+def test_hold_too_few_points():
+    time = np.linspace(0, 1.5e-3, 1201)
+    flat = np.full(time.size, 0.65)
+    with pytest.raises(measure.MeasureError, match="fewer than 1000"):
+        measure.measure_hold(time, flat, flat, np.full(time.size, HOLD_VDD), flat, HOLD_VDD, HOLD_START)
+
+
+def test_hold_gap_in_window():
+    time = hold_time()
+    time = time[(time < 0.9e-3) | (time > 0.905e-3)]
+    flat = np.full(time.size, 0.65)
+    with pytest.raises(measure.MeasureError, match="could hide a mode change"):
+        measure.measure_hold(time, flat, flat, np.full(time.size, HOLD_VDD), flat, HOLD_VDD, HOLD_START)
+
+
+HOLD_COLUMNS = ["v(xdut.vd)", "v(xdut.bias_vd)", "v(xdut.xcore.xservo.track)", "v(out)"]
+
+
+def test_hold_cli(tmp_path, monkeypatch):
+    time, *waves = hold_run(-1)
+    write_table(tmp_path / "hold.txt", "time", time, dict(zip(HOLD_COLUMNS, waves)))
+    monkeypatch.setenv("SIGNOFF_VDD", str(HOLD_VDD))
+    result = run_cli("hold", "--dir", str(tmp_path), "--t-start", "0.5e-3")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert set(figures) == {"vd_offset_mv", "track_exits", "acquire_us", "out_wander_mv"}
+    assert figures["vd_offset_mv"] == pytest.approx(70, abs=0.05)
+    assert figures["track_exits"] == 3
+    assert figures["acquire_us"] == pytest.approx(90, abs=1e-3)
+    assert figures["out_wander_mv"] == pytest.approx(8, abs=0.01)
+
+    # An earlier window takes in the first fall
+    result = run_cli("hold", "--dir", str(tmp_path), "--t-start", "0.25e-3", "--vdd", "1.26")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["track_exits"] == 4
+    assert figures["acquire_us"] == pytest.approx(110, abs=1e-3)
+
+
+def test_hold_cli_needs_start(tmp_path):
+    time, *waves = hold_run()
+    write_table(tmp_path / "hold.txt", "time", time, dict(zip(HOLD_COLUMNS, waves)))
+    result = run_cli("hold", "--dir", str(tmp_path), "--vdd", "1.26")
+    assert result.returncode != 0
+    assert "--t-start" in result.stderr
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("hold_no_track", "no column 'v(xdut.xcore.xservo.track)'"),
+    ("hold_garbled", "hold.txt:4: not a number"),
+    ("hold_short", "before the window start plus 1 ms"),
+    ("missing", "no such file"),
+])
+def test_hold_cli_bad_input(folder, message):
+    result = run_cli("hold", "--dir", str(CASES / folder), "--vdd", "1.2", "--t-start", "0.5e-3")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
