@@ -10,6 +10,13 @@ xunit_pdiode keep_gate keep_gate vdd vdd sg13_lv_pmos w=10u l=20u ng=10 $ PMOS u
 xunit_nfeed unit_n keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1
 xunit_ndiode unit_n unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ NMOS unit line
 
+* set the cascode line of the stacks
+* A four-unit stack still passes about 3 % more current at 0.8 V than at 0.4 V, so the cascodes
+* hold the top of every tail and sink stack at the unit line's level, whatever the state's level.
+xcas_feed cas_gate keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1
+xcas_diode cas_gate cas_gate cas_mid vss sg13_lv_nmos w=4u l=1u ng=4 $ cascode density at a unit's current
+xcas_unit cas_mid cas_mid vss vss sg13_lv_nmos w=1u l=20u ng=1 $ unit diode
+
 * invert the range pin
 xrange_p range_10k high_gain vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xrange_n range_10k high_gain vss vss sg13_lv_nmos w=1u l=1u ng=1
@@ -22,46 +29,59 @@ xdivider_acq vd acquire_n divider_mid vss sg13_lv_nmos w=1u l=1u ng=1 $ attenuat
 xdivider_bottom tap bias_vd vss rppd w=1u l=96u b=0 $ 25 kOhm
 xtap_cap tap vss cap_cmim w=26u l=26u $ 1 pF
 
+* attenuate the error for the proportional pair
+* This divider stays at 20 in both modes, so the proportional current does not step at a mode change.
+xprop_divider_top vd prop_tap vss rppd w=1u l=1830u b=0 $ 475 kOhm
+xprop_divider_bottom prop_tap bias_vd vss rppd w=1u l=96u b=0 $ 25 kOhm
+xprop_tap_cap prop_tap vss cap_cmim w=26u l=26u $ 1 pF
+
 * compare with the target
 * The pair's a side is copied into v_int at a quarter and a quarter of half its tail is taken back
 * out by copies of the tail's own reference, so no low-current NMOS mirror sets the null. These NMOS
 * devices are close to zero threshold at fast_hot and would not mirror tens of nA there.
 xtrack_a track_load_a tap track_tail vss sg13_lv_nmos w=40u l=10u ng=4
 xtrack_b track_load_b bias_vd track_tail vss sg13_lv_nmos w=40u l=10u ng=4
-* The tail is built from the same four-unit stacks as the sinks below, so both see the same
-* drain-voltage error and the sinks take back exactly an eighth of it.
-xtail_1 track_tail unit_n tail_1 vss sg13_lv_nmos w=8u l=20u ng=8 $ eight stacks of four units, 100 nA
+* The tail is built from the same cascoded four-unit stacks as the sinks below, so the sinks take
+* back exactly an eighth of it.
+xtail_cas track_tail cas_gate tail_top vss sg13_lv_nmos w=8u l=1u ng=8
+xtail_1 tail_top unit_n tail_1 vss sg13_lv_nmos w=8u l=20u ng=8 $ eight stacks of four units, 100 nA
 xtail_2 tail_1 unit_n tail_2 vss sg13_lv_nmos w=8u l=20u ng=8
 xtail_3 tail_2 unit_n tail_3 vss sg13_lv_nmos w=8u l=20u ng=8
 xtail_4 tail_3 unit_n vss vss sg13_lv_nmos w=8u l=20u ng=8
-xtail_10k_1 track_tail unit_n tail_10k_1 vss sg13_lv_nmos w=16u l=20u ng=16 $ sixteen more at 10 kOhm
+xtail_10k_cas track_tail cas_gate tail_10k_top vss sg13_lv_nmos w=16u l=1u ng=16
+xtail_10k_1 tail_10k_top unit_n tail_10k_1 vss sg13_lv_nmos w=16u l=20u ng=16 $ sixteen more at 10 kOhm
 xtail_10k_2 tail_10k_1 unit_n tail_10k_2 vss sg13_lv_nmos w=16u l=20u ng=16
 xtail_10k_3 tail_10k_2 unit_n tail_10k_3 vss sg13_lv_nmos w=16u l=20u ng=16
 xtail_10k_4 tail_10k_3 unit_n tail_10k_on vss sg13_lv_nmos w=16u l=20u ng=16
-xtail_10k_on tail_10k_on range_10k vss vss sg13_lv_nmos w=4u l=1u ng=1
+* The range switches are split, with their midpoints pulled to vdd in the 100 kOhm range, because
+* a single off NMOS at ff and 85 C leaked 26 nA into the tail and 5 nA out of the state.
+xtail_10k_on1 tail_10k_on range_10k tail_10k_sw vss sg13_lv_nmos w=8u l=1u ng=8 $ eight sink switches, as the stacks
+xtail_10k_on2 tail_10k_sw range_10k vss vss sg13_lv_nmos w=8u l=1u ng=8
+xtail_10k_off tail_10k_sw range_10k vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xtrack_load_a track_load_a track_load_a vdd vdd sg13_lv_pmos w=40u l=10u ng=40 $ wide for the 6 uA sides of acquire mode
 xtrack_load_b track_load_b track_load_b vdd vdd sg13_lv_pmos w=40u l=10u ng=40
 
 * integrate
-xtrack_int_up int_up_mid track_load_a vdd vdd sg13_lv_pmos w=10u l=10u ng=10 $ a quarter of the a side
-xtrack_int_up_cas v_int up_level int_up_mid vdd sg13_lv_pmos w=10u l=1u ng=2
-* The cascode gate sits one NMOS Vgs below the load diode, so the copy's drain stays near the diode's.
-xup_level vdd track_load_a up_level vss sg13_lv_nmos w=1u l=1u ng=1
-xup_level_sink up_level unit_n up_level_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ 50 nA
-xup_level_sink2 up_level_1 unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1
-xtrack_int_down v_int unit_n sink_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ four units in series, an eighth of the tail
+* The copy has no cascode, because the state sits only 0.24 V below vdd at fast_hot with little
+* photocurrent. At L = 10 um it moves by 0.5 % over the state's whole range.
+xtrack_int_up v_int track_load_a vdd vdd sg13_lv_pmos w=10u l=10u ng=10 $ a quarter of the a side
+xtrack_int_cas v_int cas_gate sink_top vss sg13_lv_nmos w=1u l=1u ng=1
+xtrack_int_down sink_top unit_n sink_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ four units in series, an eighth of the tail
 xtrack_int_down2 sink_1 unit_n sink_2 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_down3 sink_2 unit_n sink_3 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_down4 sink_3 unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1
-xtrack_int_10k v_int unit_n sink_10k_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ twice more at 10 kOhm
+xtrack_int_10k_cas v_int cas_gate sink_10k_top vss sg13_lv_nmos w=2u l=1u ng=2
+xtrack_int_10k sink_10k_top unit_n sink_10k_1 vss sg13_lv_nmos w=1u l=20u ng=1 $ twice more at 10 kOhm
 xtrack_int_10k2 sink_10k_1 unit_n sink_10k_2 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_10k3 sink_10k_2 unit_n sink_10k_3 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_10k4 sink_10k_3 unit_n sink_10k_on vss sg13_lv_nmos w=1u l=20u ng=1
-xtrack_int_10k_on sink_10k_on range_10k vss vss sg13_lv_nmos w=1u l=1u ng=1
-xtrack_int_10kb v_int unit_n sink_10kb_1 vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10kb sink_10k_top unit_n sink_10kb_1 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_10kb2 sink_10kb_1 unit_n sink_10kb_2 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_10kb3 sink_10kb_2 unit_n sink_10kb_3 vss sg13_lv_nmos w=1u l=20u ng=1
 xtrack_int_10kb4 sink_10kb_3 unit_n sink_10k_on vss sg13_lv_nmos w=1u l=20u ng=1
+xtrack_int_10k_on1 sink_10k_on range_10k sink_10k_sw vss sg13_lv_nmos w=1u l=1u ng=1
+xtrack_int_10k_on2 sink_10k_sw range_10k vss vss sg13_lv_nmos w=1u l=1u ng=1
+xtrack_int_10k_off sink_10k_sw range_10k vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 
 * raise the tail and the matching sink in acquire mode
 * Both switches are split, and the midpoints are pulled to vdd when off, so the inner devices sit
@@ -72,13 +92,13 @@ xacq_feed acq_feed_mid keep_gate vdd vdd sg13_lv_pmos w=10u l=20u ng=10 $ ten PM
 xacq_feed_on acq_gate acquire_p acq_feed_mid vdd sg13_lv_pmos w=2u l=1u ng=1
 xacq_diode acq_gate acq_gate vss vss sg13_lv_nmos w=10u l=20u ng=10
 xacq_tail acq_tail_mid acq_gate vss vss sg13_lv_nmos w=240u l=20u ng=240 $ 12 uA in acquire mode, long for a matched drain error
-xacq_tail_on1 acq_tail_sw acquire_slow acq_tail_mid vss sg13_lv_nmos w=8u l=0.5u ng=2
-xacq_tail_on2 track_tail acquire_slow acq_tail_sw vss sg13_lv_nmos w=8u l=0.5u ng=2
+xacq_tail_on1 acq_tail_sw acquire_slow acq_tail_mid vss sg13_lv_nmos w=8u l=0.5u ng=8 $ eight sink switches, so both fade in ratio where the switches limit
+xacq_tail_on2 track_tail acquire_slow acq_tail_sw vss sg13_lv_nmos w=8u l=0.5u ng=8
 xacq_tail_off acq_tail_sw pull_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xacq_sink acq_sink_mid acq_gate vss vss sg13_lv_nmos w=30u l=20u ng=30 $ 1.5 uA, an eighth of the acquire tail
 xacq_sink_cas acq_sink_c acq_level acq_sink_mid vss sg13_lv_nmos w=1u l=1u ng=1
-xacq_sink_on1 acq_sink_sw acquire_slow acq_sink_c vss sg13_lv_nmos w=4u l=0.5u ng=1
-xacq_sink_on2 v_int acquire_slow acq_sink_sw vss sg13_lv_nmos w=4u l=0.5u ng=1
+xacq_sink_on1 acq_sink_sw acquire_slow acq_sink_c vss sg13_lv_nmos w=1u l=0.5u ng=1
+xacq_sink_on2 v_int acquire_slow acq_sink_sw vss sg13_lv_nmos w=1u l=0.5u ng=1
 xacq_sink_off acq_sink_sw pull_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 * The pull-ups may only turn on once the faded switches are fully off, or they would drive current
 * from vdd into v_int and the tail. A low-threshold inverter sees acquire_slow below 0.25 V.
@@ -92,9 +112,17 @@ xpull_gate_n pull_gate pull_low vss vss sg13_lv_nmos w=1u l=1u ng=1
 xacq_level_src acq_level keep_gate vdd vdd sg13_lv_pmos w=2u l=20u ng=2 $ 100 nA
 xacq_level vss track_tail acq_level acq_level sg13_lv_pmos w=2u l=1u ng=1 $ own well
 
+* fade the acquire currents
+* The diode alone drains its line only as 1/t, so a unit sink ramps the line down instead, and the
+* currents fall by e every 7 to 8 us. The fade must be slow, because the a-side load's gate swings
+* with it and the copy carries that gate charge into the state.
+xacq_fade acq_gate acquire_p acq_fade_mid vss sg13_lv_nmos w=1u l=1u ng=1
+xacq_fade_sink acq_fade_mid unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ one unit
+xacq_fade_cap acq_gate vss cap_cmim w=115u l=115u $ 20 pF
+
 * compare for the proportional path
 * A pair of its own keeps the proportional gain fixed while the integrating pair's tail moves.
-xprop_a prop_load_a tap prop_tail vss sg13_lv_nmos w=40u l=10u ng=4
+xprop_a prop_load_a prop_tap prop_tail vss sg13_lv_nmos w=40u l=10u ng=4
 xprop_b prop_load_b bias_vd prop_tail vss sg13_lv_nmos w=40u l=10u ng=4
 xprop_tail prop_tail unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ 50 nA
 xprop_tail_10k prop_tail_range unit_n vss vss sg13_lv_nmos w=2u l=20u ng=2
@@ -143,7 +171,7 @@ xpreset_res preset_level preset_bottom vss rppd w=1u l=173u b=0 $ 45 kOhm, about
 xpreset_diode preset_level preset_level preset_source vdd sg13_lv_pmos w=1600u l=2u ng=160 $ converter at 400 times its width, near 50 nA
 xpreset_degen vdd preset_source vss rppd w=4u l=5.8u b=0 $ 375 Ohm
 xpreset_on preset_mid bias_good preset_level vdd sg13_lv_pmos w=40u l=0.5u ng=4
-xpreset_on2 v_cap bias_good preset_mid vdd sg13_lv_pmos w=40u l=0.5u ng=4 $ charges 180 pF within about 1 us
+xpreset_on2 v_cap bias_good preset_mid vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ narrow, its junction and gate leakage into the state weigh at 85 C
 xpreset_hold preset_mid bias_good vss vss sg13_lv_nmos w=1u l=1u ng=1 $ puts the inner switch's gate 0.4 V above its source once off
 
 * convert the state to Mdc current
@@ -179,7 +207,7 @@ xhold_p1 steady_hold in_window vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xhold_p2 steady_hold ready vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xhold_n1 steady_hold in_window hold_nand vss sg13_lv_nmos w=1u l=1u ng=1
 xhold_n2 hold_nand ready vss vss sg13_lv_nmos w=1u l=1u ng=1
-xsteady_cap steady vss cap_cmim w=20u l=20u
+xsteady_cap steady vss cap_cmim w=58u l=58u $ 5 pF, 35 to 70 us, for the acquire loop's tail through Rz to die out
 xsteady_inv_p steady_b steady vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xsteady_inv_n steady_b steady vss vss sg13_lv_nmos w=1u l=1u ng=1
 xsteady_ok_p steady_ok steady_b vdd vdd sg13_lv_pmos w=1u l=1u ng=1
@@ -197,8 +225,12 @@ xfade_n_res acquire acquire_n vss rppd w=1u l=1155u b=0 $ 300 kOhm
 xfade_n_cap acquire_n vss cap_cmim w=82u l=82u $ 10 pF, 3 us
 xfade_p_res track acquire_p vss rppd w=1u l=1155u b=0
 xfade_p_cap acquire_p vss cap_cmim w=82u l=82u
-xfade_slow_res acquire acquire_slow vss rppd w=1u l=3850u b=0 $ 1 MOhm
-xfade_slow_cap acquire_slow vss cap_cmim w=82u l=82u $ 10 pF, 10 us
+* The acquire switches close at once and open slowly, 120 to 190 us after the change, once the
+* acquire currents have faded.
+xfade_slow_up acquire_slow track vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xfade_slow_on acquire_slow track fade_slow_mid vss sg13_lv_nmos w=1u l=1u ng=1
+xfade_slow_sink fade_slow_mid unit_n vss vss sg13_lv_nmos w=1u l=20u ng=1 $ one unit, about 5 mV/us
+xfade_slow_cap acquire_slow vss cap_cmim w=82u l=82u $ 10 pF
 
 * wait for the settled window
 xsettle_src settle_mid keep_gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ 50 nA into 2 pF, about 25 us
