@@ -4,8 +4,9 @@
 
 * Ease the absolute tolerances and tighten the step control
 * abstol and vntol are those of the dc bench. trtol=1 shrinks the steps as the mode logic
-* switches, which lets the step grow to 500 ns between the mode changes. With the default trtol
-* and 100 to 200 ns, some corners stopped with "timestep too small" at a mode change.
+* switches, which lets the step grow to 200 ns between the mode changes. With the default trtol
+* and 100 to 200 ns some corners stopped with "timestep too small" at a mode change, and with
+* 500 ns some mismatch samples stopped where the acquire switches' midpoints are pulled up.
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-14 trtol=1
 .param cpd=0.7p tramp=1u zt=10k
 .param high={(zt-10k)/90k}
@@ -30,7 +31,7 @@ set nodes = ( v(xdut.vd) v(xdut.bias_vd) v(xdut.xcore.xservo.track) v(out) )
 save $nodes
 
 * Run from power-up
-tran 500n 1.5m 0 500n uic
+tran 200n 1.5m 0 200n uic
 
 * Write the waveforms with 15 digits
 * Steps near a mode change can differ only in the 11th digit, which the default 10 would merge.

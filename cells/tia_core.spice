@@ -105,8 +105,11 @@ xacq_sink_off acq_sink_sw pull_gate vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xpull_low_p pull_low acquire_slow pull_low_w vdd sg13_lv_pmos w=1u l=8u ng=1
 xpull_low_p2 pull_low_w acquire_slow vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 xpull_low_n pull_low acquire_slow vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-xpull_gate_p pull_gate pull_low vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xpull_gate_n pull_gate pull_low vss vss sg13_lv_nmos w=1u l=1u ng=1
+* The pull-ups turn off within ns on entry and on over a few us on exit. A snap of the midpoints
+* to vdd on exit stopped ngspice with "timestep too small" at 200 and 500 ns step limits.
+xpull_gate_p pull_gate pull_low vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xpull_gate_n pull_gate pull_low vss vss sg13_lv_nmos w=1u l=20u ng=1 $ weak, with 1 pF
+xpull_gate_cap pull_gate vss cap_cmim w=26u l=26u $ 1 pF
 * The sink's cascode copies the tail node's level, one PMOS Vgs up and one NMOS Vgs down, because
 * even at L = 20 um these NMOS devices pass 10 % more current at 0.8 V than at 0.4 V.
 xacq_level_src acq_level keep_gate vdd vdd sg13_lv_pmos w=2u l=20u ng=2 $ 100 nA

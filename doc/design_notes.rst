@@ -165,6 +165,10 @@ These benches check the servo, start-up and overload behaviour that the third re
      - 10 ns at ten times full scale (``zt`` = 10k: 300 uA, ``zt`` = 100k: 30 uA), probes every 2 us for 150 us
      - ``recover_us``, ``in_min_v``, ``in_max_v``, ``in_headroom_v``
      - 46 s for each range
+   * - ``hold``
+     - power-up at 1 nA as in ``dc``, run to 1.5 ms, in both ranges (``zt``), with the reference and the range pin ramped with the supply
+     - from 0.5 to 1.5 ms: ``vd_offset_mv`` (largest \|vd - bias_vd\|), ``track_exits``, ``acquire_us`` (time out of track mode), ``out_wander_mv``
+     - about 70 s for each range
 
 The run times are those of one ngspice process on this machine. ``dcstep`` took 1 min 35 s at slow_cold, 1 min 38 s at slow_hot, 2 min 11 s at fast_cold and 2 min 16 s at fast_hot. ``dc`` was not run at the other corners, so its times there are not known.
 
@@ -178,6 +182,11 @@ The probes are doublets: a positive pulse (0.2 uA for 30 ns at 10 kOhm, 0.1 uA f
 The disturbance is a separate current source (``idist``), so the measurement finds its start and end in the data. ``recover_us`` counts from the end of a disturbance to the first probe of the last run of probes that are within 1 dB and have the output polarity of the probes before the first disturbance. That run must last 10 us. After the ramp back down, the first-cut core cycles between its two states (as in R18 of the review), and two probes 5 us apart happened to read within 1 dB just before the step. Without the 10 us rule that window counted as recovered at 95 us. When a window never recovers, the figure is the time to its last probe, which is a lower bound and exceeds the row's limit by construction of the decks. The measurement refuses a run whose probes before the first disturbance are more than 1 dB off, so a dead amplifier cannot pass.
 
 The first overload run stopped 60 us after the pulse, and the 100 kOhm range was back within 1 dB only 51 us after it, too late for the 10 us rule. The run now lasts 150 us after the pulse, longer than the 110 us that the first cut needs at 10 kOhm.
+
+How track hold is measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An exit from track mode is a fall of the servo's ``track`` line below mid-supply, and a second exit counts only after the line has risen above mid-supply plus a tenth of VDD. ``hold`` limits its step to 200 ns and sets ``trtol=1``, which gave the exit counts and offsets of a 20 ns run to within 0.4 mV. With the default ``trtol``, 100 and 200 ns steps stopped with "timestep too small" at some corners. With ``trtol=1`` a 500 ns step still stopped in four of the sixteen mismatch samples and a 200 ns step at slow_cold, each where the acquire switches' midpoints snapped to vdd at the end of the fade. Those pull-ups now turn on over a few us. The measurement refuses a run that ends before 1.5 ms, a window with fewer than 1000 points or a step over 1 us in it.
 
 How start-up is measured
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,8 +448,8 @@ The servo in ``tia_servo`` integrates the error of ``vd`` against ``bias_vd`` on
      - a quarter of the a side, against a sink of an eighth of the tail
      - the same copy, against an eighth of the acquire tail as well
    * - Proportional path
-     - a second attenuated pair, 50 nA (150 nA at 10 kOhm) into the Mdc diode
-     - Rz (120 kOhm) in series with the 180 pF state capacitor
+     - a second pair behind its own divider of 20, 50 nA (150 nA at 10 kOhm) into the Mdc diode
+     - Rz (120 kOhm) in series with the 180 pF state capacitor, and the same pair
    * - Converter
      - PMOS W4 L2 with 150 kOhm from vdd, into the Mdc diode
      - same
@@ -448,14 +457,14 @@ The servo in ``tia_servo`` integrates the error of ``vd`` against ``bias_vd`` on
      - leave at 100 mV from the detector pair's null
      - enter at 50 mV
 
-The sinks are copies of the tail's own reference, built from the same four-unit stacks of W1 L20 devices as the tail, so they take back an eighth of the tail at every corner. A mirror of the pair's other side would have done the same job, but these NMOS devices are close to zero threshold at fast_hot, and at tens of nA such a mirror sits at 38 mV of drain voltage and does not mirror (harness). The acquire tail and its sink are faded together by switching their common reference line, and only then are their split switches opened. Each split switch has its midpoint pulled to vdd when off, which puts the inner device at a negative Vgs, because an off NMOS device of W1 L10 leaks 2.2 nA at ff and 85 C.
+The sinks are copies of the tail's own reference, built from the same four-unit stacks of W1 L20 devices as the tail, so they take back an eighth of the tail at every corner. A mirror of the pair's other side would have done the same job, but these NMOS devices are close to zero threshold at fast_hot, and at tens of nA such a mirror sits at 38 mV of drain voltage and does not mirror (harness). Every tail and sink stack has a cascode whose gate line puts the stack's top at the unit line's level, so the stacks see the same drain voltage whatever the state's level. The copy into the state has no cascode, so that the state can sit 0.2 V below vdd. The 10 kOhm stacks of the tail and the sinks are switched in at their sources by split switches. The acquire tail and its sink are faded together by ramping their common reference line down, and only then are their split switches opened. Each split switch has its midpoint pulled to vdd when off, which puts the inner device at a negative Vgs, because an off NMOS device of W1 L10 leaks 2.2 nA at ff and 85 C.
 
 Start-up runs in this order:
 
 1. While ``bias_good`` is low, a replica of the converter at 400 times its width presets the state to the level where Mdc carries about half the keep-alive current, and ``ready`` is held reset.
 2. The servo acquires with the follower gate held at ``vgref`` through the start-up short, which is now a switch with 600 kOhm of rppd in series. The short closes the main loop through CC near 2 kHz, so the acquire loop, which crosses near 60 to 200 kHz, sees the normal plant.
 3. After ``vd`` has stayed in the window for about 25 us, ``ready`` is set and the short opens. The acquire loop keeps ``vd`` in place while the follower gate settles.
-4. After another 8 us in the window, track mode starts. The acquire reference fades with 3 us, and the split switches follow with 10 us.
+4. After another 35 to 70 us in the window, track mode starts. This wait lets the acquire loop's slow tail through Rz (about 22 us) die out, so that Rz carries no current when the acquire gain goes. The acquire currents then fall by e every 7 to 8 us, and the split switches open 120 to 190 us after the change.
 
 A range change, an overload or a DC step that takes ``vd`` out of the 100 mV window returns the servo to acquire mode. ``ready`` stays set.
 
@@ -488,7 +497,7 @@ From the sizes, the integral gain in track mode is about 6e-4 A/(V s) at 100 kOh
 Branch currents
 ~~~~~~~~~~~~~~~
 
-Every biased branch of the servo, 10 kOhm range, track mode, 1 nA, after 300 us of power-up (harness). Branches that only carry current in acquire mode, during the preset, or in the logic are left out.
+Every biased branch of the servo, 10 kOhm range, track mode, 1 nA, after 300 us of power-up (harness). Branches that only carry current in acquire mode, during the preset, during the fade to track mode, or in the logic are left out.
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +508,7 @@ Every biased branch of the servo, 10 kOhm range, track mode, 1 nA, after 300 us 
      - slow_cold (nA)
    * - reference from the filtered bleed line
      - 2952.5
-     - 3934.2
+     - 3934.1
      - 2235.5
    * - unit feed to the PMOS unit line
      - 507.2
@@ -509,117 +518,147 @@ Every biased branch of the servo, 10 kOhm range, track mode, 1 nA, after 300 us 
      - 50.9
      - 67.8
      - 38.3
+   * - cascode line of the stacks
+     - 50.8
+     - 67.8
+     - 38.2
    * - integrating pair tail (8 stacks)
-     - 101.3
-     - 136.0
-     - 74.4
+     - 98.9
+     - 132.1
+     - 73.0
    * - integrating pair tail, 10 kOhm part (16 stacks)
-     - 202.0
-     - 270.9
-     - 148.4
+     - 197.1
+     - 263.1
+     - 145.5
    * - integrating pair, a side
-     - 151.3
-     - 207.5
-     - 116.6
+     - 146.4
+     - 196.7
+     - 110.8
    * - integrating pair, b side
-     - 152.0
-     - 199.3
-     - 106.2
+     - 149.6
+     - 198.5
+     - 113.0
    * - copy into the state
-     - 37.8
-     - 51.8
-     - 29.1
+     - 36.6
+     - 49.2
+     - 27.7
    * - sink from the state (one stack)
-     - 13.0
-     - 17.4
-     - 9.5
+     - 12.4
+     - 16.5
+     - 9.1
    * - sink from the state, 10 kOhm part (each of two stacks)
-     - 12.9
-     - 17.4
-     - 9.5
-   * - cascode level of the copy
-     - 26.6
-     - 36.0
-     - 19.2
+     - 12.3
+     - 16.5
+     - 9.1
    * - proportional pair tail
      - 54.5
-     - 71.9
-     - 40.7
+     - 71.8
+     - 40.6
    * - proportional pair tail, 10 kOhm part
-     - 109.0
-     - 143.8
-     - 81.4
+     - 108.9
+     - 143.6
+     - 81.2
    * - proportional pair, a side
-     - 81.5
-     - 109.9
-     - 63.9
+     - 80.8
+     - 107.1
+     - 60.3
    * - proportional pair, b side
-     - 81.9
-     - 105.5
-     - 58.2
+     - 82.6
+     - 108.1
+     - 61.5
    * - proportional copy into the Mdc diode
-     - 49.6
-     - 63.9
-     - 35.1
+     - 49.9
+     - 65.5
+     - 37.1
    * - proportional sink from the Mdc diode
-     - 52.0
-     - 72.7
-     - 40.2
+     - 51.5
+     - 71.0
+     - 38.0
    * - detector pair tail
-     - 433.1
-     - 574.8
-     - 324.8
+     - 432.4
+     - 571.9
+     - 321.1
    * - detector pair, a side
-     - 206.5
-     - 395.9
-     - 280.5
+     - 170.4
+     - 260.2
+     - 130.1
    * - detector pair, b side
-     - 226.6
-     - 178.8
-     - 44.2
+     - 262.1
+     - 311.7
+     - 191.0
    * - window comparator, high side, sink
-     - 58.9
-     - 112.0
-     - 73.0
+     - 49.2
+     - 77.7
+     - 36.5
    * - window comparator, low side, sink
-     - 64.2
-     - 55.1
-     - 12.8
+     - 73.2
+     - 91.3
+     - 52.3
    * - window comparator, high side, wide sink
-     - 152.1
-     - 296.2
-     - 212.8
+     - 124.9
+     - 192.2
+     - 95.9
    * - window comparator, low side, wide sink
-     - 167.6
-     - 132.1
-     - 32.1
+     - 194.6
+     - 231.2
+     - 142.3
    * - level follower of the acquire sink cascode
-     - 101.1
-     - 134.9
+     - 101.2
+     - 135.1
      - 75.9
    * - converter
-     - 95.6
-     - 135.5
-     - 73.0
+     - 94.7
+     - 132.3
+     - 68.9
    * - Mdc diode
-     - 93.2
+     - 93.1
      - 126.7
-     - 67.9
+     - 68.0
    * - Mdc
-     - 98.1
-     - 132.2
-     - 72.1
+     - 98.0
+     - 132.3
+     - 72.3
    * - keep-alive source
      - 101.6
      - 135.5
      - 76.4
 
-The sinks from the state carry 9.5 nA at slow_cold, below the 10 nA rule, and stand in ``signoff/pending``.
+The sinks from the state carry 9.1 nA at slow_cold, below the 10 nA rule, and stand in ``signoff/pending``.
 
-Null offsets
-~~~~~~~~~~~~
+Track-mode null
+~~~~~~~~~~~~~~~
 
-In track mode at 1 nA, 10 kOhm range, ``vd`` settles 3 mV below ``bias_vd`` at typical, 31 mV above it at fast_hot and 51 mV above it at slow_cold (harness, after 300 us). The acquire null sat within 18 mV of the track null at typical. The spread comes mainly from the drain voltage of the PMOS copy into the state, which follows the state across its range. Both nulls lie well inside the 50 mV entry window of the detector pair, whose own offset is about 1.5 mV.
+The track-mode null is the level of ``vd`` at which the integrator puts no net current into the state. The harness held the state where the converter carries 0.1, 0.3 and 1.1 uA (about 0, 0.2 and 1 uA of photocurrent), forced track mode and swept ``vd`` slowly past ``bias_vd``, with the bias block in place (schematic, no mismatch). The same runs give the levels of ``vd`` at which the window detector leaves the window. Figures are in mV from ``bias_vd``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 kOhm, at 0.1, 0.3 and 1.1 uA
+     - 100 kOhm, at 0.1, 0.3 and 1.1 uA
+     - Window exit, above and below
+   * - ``typical``
+     - +1.9, +0.1, -3.6
+     - +2.6, +1.2, -1.9
+     - +104, -90
+   * - ``slow_cold``
+     - +1.5, +0.1, -3.1
+     - +2.5, +1.5, -1.0
+     - +88, -74
+   * - ``slow_hot``
+     - +2.0, -0.7, -6.1
+     - +1.0, -2.0, -8.4
+     - +124, -107
+   * - ``fast_cold``
+     - +1.5, -0.3, -3.9
+     - +2.1, +0.7, -2.3
+     - +88, -76
+   * - ``fast_hot``
+     - +3.3, -0.3, -6.4
+     - +1.3, -2.7, -10.1
+     - +126, -111
+
+The null lies within 11 mV of ``bias_vd`` everywhere, against exit levels of 74 to 126 mV. It moves most at 85 C with much photocurrent, where the junction and gate leakage of the preset switch into the state grows with its reverse voltage. Under mismatch at typical (16 samples of the same harness, 100 kOhm, at 0.1 uA) the null spread over -31 to +33 mV. The window detector's own offset is about 1.5 mV. The ``hold`` bench checks the whole loop, from power-up, at every corner and on eight mismatch samples in each range.
 
 Failures on the way
 ~~~~~~~~~~~~~~~~~~~
@@ -634,6 +673,39 @@ Each of these was met in harness runs and fixed as described.
 * The pull-ups of the split switches came on while the faded switches still conducted and drove current from vdd into the state. A low-threshold inverter now turns them on only below 0.25 V of the fade signal.
 * The first converter, an NMOS at W4 L1, could not be turned fully off at fast_hot, and at slow_hot it could not reach 1.1 uA. The PMOS converter at W4 L2 with 150 kOhm spans 40 nA to over 1.3 uA.
 * The keep-alive source of 50 nA was smaller than what leaks out of ``in`` at fast_hot, so ``vd`` sat above its window with Mdc off. The keep-alive source is two W1 L20 units, about 100 nA.
+
+Servo cycled between its modes at 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_hot and slow_hot in the 100 kOhm range, and in mismatch sample 2 at typical, the servo never stayed in track mode. ``vd`` walked out of the window in track mode, acquire mode brought it back, and the cycle repeated every 26 to 37 us for as long as the part was powered (``hold``, 38 and 27 exits from 0.5 to 1.5 ms, ``vd`` up to 243 mV from ``bias_vd``). The ``dc`` bench had not shown it, because it runs the 10 kOhm range for 300 us. There were two causes, and each alone was enough.
+
+The first was the track-mode null. The track pair sees a twentieth of the error, so a 1 % imbalance between the copy into the state and its sink moves the null by about 15 mV at ``vd``. At fast_hot in the 100 kOhm range the off range switches leaked 26 nA into the tail and 5 nA out of the state, which put the null at +168 mV against an exit level of +126 mV (harness). At every corner the plain sink stacks passed about 3 % more current at the state's top than at its bottom, and the copy's cascode ran out of room at the top, which together moved the null by 20 to 45 mV over the converter's range. The preset switch's junction and gate leakage into the state added up to 18 mV at 85 C. The range switches are now split with their midpoints pulled to vdd, every stack has a cascode to one level, the copy has no cascode, and the preset's outer switch is a fifth as wide (see "Track-mode null").
+
+The second was the change to track mode, which moved the current into Mdc by a few nA. In the 100 kOhm range such a step ramps ``vsb`` and ``vd`` through C2b at several mV/us, and the track loop takes back only about 1 nA for 70 mV of error, so ``vd`` left the window again or took milliseconds to return. Four things gave the step. The proportional pair's attenuation changed from 5 to 20 with the mode, so its share of any acquire-mode error vanished. Rz still carried the acquire loop's slow tail 8 us after ``ready``. The diode drained the acquire line only as 1/t, so the split switches opened while the tail still carried 1.2 uA, starved it against its sink and pulled 55 nA out of the state. And as the acquire tail fades, the a-side load's gate rises by about 0.3 V, and the copy carries that gate charge into the state while the sink follows its line at once. The proportional pair now has its own divider of 20, track mode waits 35 to 70 us after ``ready``, a unit sink ramps the acquire line down with 20 pF added to it, the acquire switches are sized in the ratio of their currents, and a second unit sink opens them slowly.
+
+The attempts, each judged at fast_hot and slow_hot in the 100 kOhm range from a 1.5 ms power-up (harness, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Null mended alone (split switches, cascodes, preset switch)
+     - harness null within 10 mV, but still 37 and 27 exits
+   * - Acquire line pulled to vss at once
+     - about 5 cycles during start-up, then ``vd`` at -29 and -60 mV at 0.5 ms, after pulses of about 160 nA of gate charge into the state
+   * - Line ramped by a 0.4 uA sink, switches on a 30 us ramp (fast_hot only)
+     - 2 cycles during start-up, then -100 to -175 mV after each entry
+   * - Track mode 35 to 70 us after ``ready`` (fast_hot only)
+     - one entry, -115 mV after it
+   * - Switches in the ratio of their currents, a one-unit ramp
+     - -82 and -103 mV
+   * - Own divider for the proportional pair
+     - -73 and -79 mV
+   * - Half the acquire tail taken back out of the a-side load
+     - the load's copy lacked drain room at fast_hot, and the acquire null sat 66 mV or more below ``bias_vd``, so ``ready`` was never set, and the change was dropped
+   * - 20 pF on the acquire line, switches on a unit-sink ramp
+     - -45 and -37 mV after the entry, within 14 mV from 0.5 to 1.5 ms at all ten corner runs
 
 Operating point from power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -160,8 +160,8 @@ The first cut was reviewed at its landing by reading its netlists and running it
    * - R27
      - A mode change that carries the integrator over still steps the proportional current, and the track loop's answer leaves the window, so the modes cycle.
      - Bumpless change.
-     - ``dcstep``, ``overload``, ``dc``
-     - Built. Both modes integrate at one pair's null, the acquire reference fades before its switches open, and the proportional part of acquire mode is a resistor whose drop vanishes at the null. The servo no longer cycles between its modes in ``dc``.
+     - ``hold``, ``dcstep``, ``overload``, ``dc``
+     - Fixed. Split range switches and cascoded stacks hold the track null within 11 mV of ``bias_vd``, and a fixed proportional divider, a later change and a slow fade make it bumpless. ``hold`` shows no exit at any corner or sample.
    * - R28
      - The idle 100 kOhm follower follows vg below its 10 kHz pole and returns its C1b current into R2, so the 10 kOhm range reads +1.6 dB at 100 kHz.
      - The idle follower's gate goes to vdd and its source and cascode gate are off, so it cannot conduct.

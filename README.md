@@ -20,7 +20,7 @@ The circuit is the capacitive-feedback TIA with a PMOS-transistor bias for its s
                                   C2a/C1a, C2b/C1b
 ```
 
-The loop holds `in` near AC ground, so the photocurrent flows through C2 of the selected path, C1 carries C1/C2 times as much, and both currents return through the follower into R2. The 10 kOhm path is compensated by Ccomp at `vd`. The 100 kOhm path places its capacitors behind RSb, whose pole with C1b is dominant. The range pin only switches the follower sources at `vdd` and Ccomp's switch at `vss`, so no switch sits in a signal path or at the input. A servo in the core holds `vd` at `bias_vd` and sinks the DC photocurrent, from zero to 1 uA, through Mdc. It acquires fast after power-up, an overload or a range change, and then tracks slowly so that it stays out of the signal band. The follower gate is held through a start-up short until the servo has settled and the `ready` latch is set.
+The loop holds `in` near AC ground, so the photocurrent flows through C2 of the selected path, C1 carries C1/C2 times as much, and both currents return through the follower into R2. The 10 kOhm path is compensated by Ccomp at `vd`. The 100 kOhm path places its capacitors behind RSb, whose pole with C1b is dominant. The range pin only switches the follower sources at `vdd` and Ccomp's switch at `vss`, so no switch sits in a signal path or at the input. A servo in the core holds `vd` at `bias_vd` and sinks the DC photocurrent, from zero to 1 uA, through Mdc. It acquires fast after power-up, an overload or a range change, and then tracks slowly so that it stays out of the signal band. Once it has acquired, it stays in track mode. Its track-mode null lies within about 11 mV of `bias_vd` at every corner, well inside the window that it leaves only at 74 to 126 mV, and the change to track mode is made slowly enough that it moves no current into Mdc. The follower gate is held through a start-up short until the servo has settled and the `ready` latch is set.
 
 ## Results
 
