@@ -733,14 +733,14 @@ The peak comes from the output resistance Ro of the follower current sources at 
 
 The second term is a boost that rises below 1/(2 pi Ro (C1a + C2a)). The harness ran ``ac10k`` at slow_cold and typical with the node levels printed after the 300 us optran (schematic). At slow_cold M5a has 0.179 V of Vds against 0.154 V of Vdsat (gds 102 uS), and M5Ca has gm 5.9 mS and gds 115 uS, so Ro is about 0.5 MOhm and the corner about 32 kHz. The response reads 83.3 dBOhm at 31.6 kHz and 87.4 dBOhm at 3 kHz against 80.7 dBOhm mid-band. At typical Ro is about 1.2 MOhm and the boost is +0.6 dB at 31.6 kHz. The servo was checked in the same runs from the AC current of Mdc: its loop crosses near 10 kHz with 83 deg of margin at both corners, and its sensitivity peaks at +0.3 dB, so it adds almost nothing to the peak.
 
-In the 100 kOhm range at slow_hot the follower gate sits at 0.393 V instead of near 0.2 V, so ``vsbp`` is 0.879 V and M5Cb is in triode (Vds 0.057 V against 0.165 V of Vdsat). Ro collapses there, which gives the 21 dB peak and the readings of ``zt_100k`` and ``ripple_100k`` at that corner. In the same run ``vd`` sits 180 mV above ``bias_vd``, a null offset of the servo's copies in the 100 kOhm range at 85 C.
+The 21 dB peak that the 100 kOhm range showed at slow_hot came from the servo's cycle between its modes (see "Servo cycled between its modes at 85 C"). The operating point after 300 us caught ``vd`` 180 mV above ``bias_vd``, the follower gate followed it through CC to 0.393 V, and M5Cb was in triode. With the servo in track mode, slow_hot reads 100.88 dBOhm and 0.66 dB below 100 kHz (``signoff sim`` of ``ac100k``).
 
 As a budget, with the servo's sensitivity as it is, each source needs Ro above about 3 MOhm at every corner for ``lf_peak_10k`` and ``ripple_10k``, with the full-scale swing at ``vsa`` (about +-65 mV at 37.5 MHz) still inside the cascode's saturation window at slow_cold. A gain-boosted cascode, whose booster only has to work below a few MHz, is the expected fix. It is not built yet, and these rows stay in ``signoff/pending``.
 
 Pulse after the range change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fast_cold the first 100 kOhm pulse of ``pulse``, 20 us after the range change, reads -1.006 dB, and the two later ones read -0.82 dB (CI ``signoff run``, schematic). ``function`` misses by this transient of the range change, not by the spread of the settled figures, which lie between -0.85 dB (fast_cold, 10 kOhm) and +0.99 dB (slow_hot, 100 kOhm). The node that is still settling 20 us after the change has not been found yet.
+With the earlier servo, the first 100 kOhm pulse of ``pulse`` at fast_cold, 20 us after the range change, read -1.006 dB against -0.82 dB for the later ones, and ``function`` missed by that transient. With the servo that holds track mode, ``pulse`` reads at most 0.96 dB (slow_hot) over the five corners (``signoff sim``, schematic).
 
 Splitting the core moved an operating point
 -------------------------------------------
