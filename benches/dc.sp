@@ -2,9 +2,11 @@
 .include cells/tia.spice
 .include benches/photodiode.spice
 
-* Ease the absolute tolerances
+* Ease the absolute tolerances and tighten the step control
 * With the default 1 pA and 1 uV, ngspice stopped with "timestep too small" where the servo hands over to track mode.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* Each power-up runs at steps of up to 200 ns, with trtol=1 to shrink them as the mode logic switches,
+* as in the hold bench. Steps of 20 ns gave the same levels at typical and took several times as long.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15 trtol=1
 .param cpd=0.7p tramp=1u
 
 * Supply ramp, reference and range pin
@@ -32,17 +34,17 @@ set wr_vecnames
 
 * Power up at the photodiode's own dark current
 * Each run lasts three times the 100 us start-up limit, so the last sample is the settled level.
-tran 20n 300u uic
+tran 200n 300u uic
 wrdata dc.txt i(vdd) $nodes
 
 * Power up with no photocurrent
 alter iphoto dc=0
-tran 20n 300u uic
+tran 200n 300u uic
 wrdata dczero.txt i(vdd) $nodes
 
 * Power up at the largest DC photocurrent of the range
 alter iphoto dc=1u
-tran 20n 300u uic
+tran 200n 300u uic
 wrdata dcmax.txt i(vdd) $nodes
 .endc
 .end

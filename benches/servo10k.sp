@@ -20,11 +20,17 @@ xpd pd in photodiode cpd={cpd}
 iphoto 0 pd dc {idc}
 cload out 0 0.5p
 
+* Power-up step control
+* The power-up runs at steps of up to 200 ns, with trtol=1 to shrink them as the mode logic
+* switches, as in the hold bench. Steps of 20 ns gave the same operating point at typical and
+* took three to four times as long.
+.option trtol=1
+
 .control
 * reach the operating point through power-up
 * Newton cannot settle the servo's mode logic and ready latch from a cold start, so every operating
 * point below is the state at the end of 300 us of transient from zero with the supplies on.
-optran 0 0 0 20n 300u 0
+optran 0 0 0 200n 300u 0
 op
 echo "vd_v = $&v(xdut.vd)"
 let vd_error = 1000*(v(xdut.vd)-v(xdut.bias_vd))

@@ -22,7 +22,9 @@ vgrid grid 0 pulse(0 1 149.98u 0.1n 0.1n 0.15n 0.5n)
 rgrid grid 0 1k
 
 * Tighter tolerances, because 1 % of the step is 50 uV
-.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+* A reltol of 1e-6 gave the same overshoot and settling to four digits at typical and slow_cold,
+* and took four times as long.
+.option reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control
 save v(out)
