@@ -111,7 +111,7 @@ With Ccomp at 0.54 pF the 10 kOhm step overshot by 11.2 % with a 0.4 pF photodio
 Step bench drove vsa out of its window
 --------------------------------------
 
-With C2a at 0.15 pF a 0.5 uA step ramps vsa at 3.3 V/us, so vsa left its window within 60 ns. The step is now 0.25 uA. Because 1 % of that step is 25 uV, the step deck tightens the tolerances (reltol 1e-6) for its own run.
+With C2a at 0.15 pF a 0.5 uA step ramps vsa at 3.3 V/us, so vsa left its window within 60 ns. The step is now 0.25 uA. Because 1 % of that step is 25 uV, the step deck tightens the tolerances (reltol 1e-5) for its own run. A reltol of 1e-6 gave the same overshoot and settling to four digits at typical and slow_cold.
 
 Transient decks ran with sub-ns steps from time zero
 ----------------------------------------------------
@@ -710,7 +710,7 @@ The attempts, each judged at fast_hot and slow_hot in the 100 kOhm range from a 
 Operating point from power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice's operating-point search (gmin stepping, source stepping and its short transient fallback) does not find the run state of this servo at any corner. Nodesets on the logic nodes, on ``vd`` and on the state did not help, and neither did a shunt resistance on every node. With a failed search the AC benches read 25 to 51 dBOhm. The op benches (``ac10k``, ``ac100k``, ``noise100k``, ``loop10k``, ``loop100k``, ``servo``, ``servo10k``) therefore set ``optran 0 0 0 20n 300u 0``, so that each operating point is the end of a 300 us transient from zero with the supplies on. That is the state the amplifier reaches by its own power-up, not one picked by the solver. A 50 ns step failed with "timestep too small" at some corners, and a supply ramp inside the transient left the circuit in mid start-up, so neither is used. Each operating point costs about 45 s.
+ngspice's operating-point search (gmin stepping, source stepping and its short transient fallback) does not find the run state of this servo at any corner. Nodesets on the logic nodes, on ``vd`` and on the state did not help, and neither did a shunt resistance on every node. With a failed search the AC benches read 25 to 51 dBOhm. The op benches (``ac10k``, ``ac100k``, ``noise100k``, ``loop10k``, ``loop100k``, ``servo``, ``servo10k``) therefore set ``optran 0 0 0 200n 300u 0`` with ``trtol=1``, so that each operating point is the end of a 300 us transient from zero with the supplies on. That is the state the amplifier reaches by its own power-up, not one picked by the solver. With the default trtol a 50 ns step failed with "timestep too small" at some corners; trtol=1 shrinks the steps where the mode logic switches, as in the ``hold`` bench. At typical the 200 ns steps gave the same operating points as 20 ns steps within 0.01 mV of ``vd`` and took a third to a quarter of the time (``signoff sim``, one bench at a time). A supply ramp inside the transient left the circuit in mid start-up, so it is not used. Each operating point costs about 12 to 20 s.
 
 Pulse figure at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
