@@ -471,7 +471,7 @@ A range change, an overload or a DC step that takes ``vd`` out of the 100 mV win
 Loop margins
 ~~~~~~~~~~~~
 
-Track mode was measured by ``servo`` and ``servo10k`` in the last ``signoff run`` before this release (schematic). Acquire mode was measured with the modes forced by sources in a copy of the servo, with the loop broken at Mdc's gate (harness, typical).
+Track mode was measured by ``servo`` and ``servo10k`` in the ``signoff run`` of ``.ci/run`` on a fresh clone of this release (schematic). Acquire mode was measured with the modes forced by sources in a copy of the servo, with the loop broken at Mdc's gate (harness, typical).
 
 .. list-table::
    :header-rows: 1
@@ -480,11 +480,11 @@ Track mode was measured by ``servo`` and ``servo10k`` in the last ``signoff run`
      - 100 kOhm
      - 10 kOhm
    * - Track, 1 nA, typical
-     - 82.2 deg at 14.4 kHz
-     - 82.3 deg at 13.6 kHz
+     - 81.5 deg at 13.8 kHz
+     - 82.1 deg at 13.0 kHz
    * - Track, every corner and both currents
-     - at least 73.8 deg
-     - at least 80.9 deg (no value at typical with 1 uA)
+     - at least 78.9 deg (slow_cold, 1 uA)
+     - at least 79.5 deg (slow_cold, 1 uA)
    * - Acquire, start-up short closed, 1 nA
      - 54.9 deg at 227 kHz
      - 60.7 deg at 113 kHz
@@ -492,7 +492,7 @@ Track mode was measured by ``servo`` and ``servo10k`` in the last ``signoff run`
      - 47.0 deg at 613 kHz
      - 66.5 deg at 247 kHz
 
-From the sizes, the integral gain in track mode is about 6e-4 A/(V s) at 100 kOhm, with the zero near a third of the crossover. In acquire mode it is about 0.1 A/(V s) at small errors, five times the plan's value, and the state slews at up to 1.5 uA into 180 pF. Two of the servo's ``servo`` runs at 1 uA (slow_hot and fast_hot) cross near 100 kHz, which is acquire mode, because their operating point after 300 us had not yet left it.
+From the sizes, the integral gain in track mode is about 6e-4 A/(V s) at 100 kOhm, with the zero near a third of the crossover. In acquire mode it is about 0.1 A/(V s) at small errors, five times the plan's value, and the state slews at up to 1.5 uA into 180 pF. The acquire rows of the table were measured before the proportional pair got a divider of its own. In acquire mode that pair then saw the error attenuated by 5, and it now sees it attenuated by 20 in both modes, so its gain in acquire mode is a quarter of the one measured. The acquire margins have not been measured again since.
 
 Branch currents
 ~~~~~~~~~~~~~~~
@@ -720,7 +720,7 @@ With C1a at 1.03 pF a unit, the 10 kOhm pulses of ``pulse`` read +1.01 dB at slo
 Corners on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With this servo and the reworked paths, the ``signoff run`` before this release met ``zt_10k``, ``bw_10k``, ``bw_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``stability_10k``, ``stability_100k`` and ``stability_servo`` at all five corners, and both mismatch rows (79.91 to 80.04 dBOhm and 99.96 to 100.14 dBOhm). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range, and slow_hot a 21 dB peak in the 100 kOhm range. Their cause is given below. At slow_cold the full-scale sine of ``linear10k`` and ``linear100k`` takes the core off its operating point, so the swing table of the plan could not be measured there. ``function`` reads 1.006 dB at fast_cold. Its two attempts were C1a at 1.03 pF a unit (slow_hot 1.108 dB) and 1.01 pF (fast_cold 1.006 dB), and the spread of the pulse figure over the corners, 1.8 to 2.0 dB, leaves almost no room for a third.
+With the servo that holds track mode and the reworked paths, the ``signoff run`` of ``.ci/run`` on a fresh clone of this release met ``zt_10k``, ``zt_100k``, ``bw_10k``, ``bw_100k``, ``ripple_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``function``, ``stability_10k``, ``stability_100k``, ``stability_servo``, ``stability_servo_10k``, ``lf_peak_100k`` and the four ``hold`` rows at all five corners, and both mismatch rows (79.86 to 80.03 dBOhm and 99.93 to 100.17 dBOhm). ``function`` reads 0.14 dB at typical and 0.79 to 0.96 dB at the other corners (slow_hot the largest). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range; its cause is given below. At slow_cold the full-scale sine of ``linear10k`` and ``linear100k`` takes the core off its operating point, so the swing table of the plan could not be measured there.
 
 Low-frequency peak at the ss corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

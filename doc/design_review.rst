@@ -91,7 +91,7 @@ The plan was reviewed before design work began, and the faults below were report
 Review of the first cut and of the third revision
 -------------------------------------------------
 
-The first cut was reviewed at its landing by reading its netlists and running its benches at the failing corners (R16 to R24), and the third revision of the plan that answers those faults was reviewed once more by reading and hand calculation (R25 to R29). A second review of the plan added four cases (S1 to S4). This release holds the third-cut servo with its latched start-up and the reworked signal paths (``doc/design_notes.rst``, "DC servo, third cut" and "Signal path rework"). Results come from the last ``signoff run`` before this release, on the schematic, at the locked corners, unless they name a harness run.
+The first cut was reviewed at its landing by reading its netlists and running its benches at the failing corners (R16 to R24), and the third revision of the plan that answers those faults was reviewed once more by reading and hand calculation (R25 to R29). A second review of the plan added four cases (S1 to S4). This release holds the third-cut servo with its latched start-up and the reworked signal paths (``doc/design_notes.rst``, "DC servo, third cut" and "Signal path rework"). Results come from the ``signoff run`` of ``.ci/run`` on a fresh clone of this release, on the schematic, at the locked corners, unless they name a harness run. The branch currents of R16 come from a harness run.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - The servo integrates on 1 to 60 pA, which a narrow mirror device's leakage swamps at 85 C. The integrator node is pinned and the 10 kOhm range reads 30 dBOhm.
      - Every servo branch at least 10 nA, no servo DC-path device narrower than 1 um.
      - ``dc``, ``ac10k``, ``ac100k`` at slow_hot and fast_hot
-     - Fixed for the locked rows at 85 C: fast_hot reads 79.10 dBOhm (10 kOhm) and 99.05 dBOhm (100 kOhm). The servo's smallest branch is 12.9 nA at typical and 17.4 nA at fast_hot, but 9.5 nA at slow_cold, which stays listed.
+     - Fixed for the locked rows at 85 C: fast_hot reads 79.10 dBOhm (10 kOhm) and 99.13 dBOhm (100 kOhm). The servo's smallest branch is 12.4 nA at typical and 16.5 nA at fast_hot, but 9.1 nA at slow_cold, which stays listed.
    * - R17
      - The servo's V-to-I zero is a difference of two currents trimmed at typical. At slow_cold Mdc is starved, ``in`` climbs and vd falls to 16 mV.
      - A bias current is taken back out by a matched copy of the same reference, and the integrator state is clamped.
@@ -116,17 +116,17 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - The window detector forces Mdc off and the start-up short follows it, which makes a relaxation oscillator at the fast corners, keeps the short on at slow_cold and treats an overload as a power-up.
      - The detector only selects the servo's mode, and ``ready`` is latched.
      - ``dc`` at every corner, ``overload``
-     - Fixed in the circuit: the detector only selects the mode, and ``ready`` is latched. ``overload`` still recovers too slowly (93 to 150 us at 100 kOhm, not within the 150 us run at 10 kOhm) and ``in`` reaches 1.72 to 1.80 V at 10 kOhm, so those rows stay open.
+     - Fixed in the circuit: the detector only selects the mode, and ``ready`` is latched. ``overload`` still recovers too slowly (9.6 us at fast_hot and 51 us to beyond the 150 us run elsewhere at 100 kOhm, 41 us at fast_hot and beyond the run elsewhere at 10 kOhm) and ``in`` reaches 1.73 to 1.81 V at 10 kOhm, so those rows stay open.
    * - R19
      - A DC photocurrent ramp of 2 nA/us loses vd near 10 nA for good.
      - Acquire mode with about a hundred times the track integral gain.
      - ``dcstep``
-     - Partly. ``dcstep`` recovers in 9 us at fast_cold and 14 us at typical, but 70 us at fast_hot and 89 us at slow_cold.
+     - Partly. ``dcstep`` recovers in 14 to 19 us at slow_cold and the fast corners, but 79 us at typical and 99 us at slow_hot.
    * - R20
      - The servo loop peaks 13.8 dB above mid-band at 4 kHz in the 10 kOhm range.
      - Track-mode crossover 5 to 20 kHz with its zero near a quarter of it, and a project row on the peak.
      - ``ac10k``, ``ac100k`` (``lf_peak_db``), ``servo10k``
-     - Open at the ss corners. ``lf_peak_10k`` reads 0.62 dB at typical and at most 0.57 dB at the fast corners, but 6.7 dB at slow_cold and 6.1 dB at slow_hot. ``stability_servo_10k`` holds 80.9 deg or more in nine of ten runs.
+     - Open at the ss corners. ``lf_peak_10k`` reads 0.61 dB at typical and at most 0.60 dB at the fast corners, but 6.6 dB at slow_cold and 5.1 dB at slow_hot. ``lf_peak_100k`` is at most 0.80 dB at every corner. ``stability_servo_10k`` holds 79.5 deg or more in all ten runs.
    * - R21
      - R2 (C1a + C2a) of 1.66 ns needs 0.77 Vpp at vsa for a 0.3 Vpp output at 37.5 MHz.
      - R2 (C1a + C2a) near 10.8 ns.
@@ -141,22 +141,22 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - The follower sources' cascode gate line, held by a diode alone, gives the 10 kOhm step a 29 ns tail.
      - A local NMOS follower drives each path's cascode gate.
      - ``step10k``
-     - Fixed. ``settling_10k`` is at most 17.7 ns and ``overshoot_10k`` at most 7.6 % over the 15 runs.
+     - Fixed. ``settling_10k`` is at most 16.0 ns and ``overshoot_10k`` at most 8.2 % over the 15 runs.
    * - R24
      - The step bench used 0.25 uA instead of the locked 0.5 uA.
      - ``step10k`` uses 0.5 uA.
      - ``step10k``
-     - Fixed. With the reworked path the locked step gives 2.0 to 7.6 % overshoot and 7.5 to 17.7 ns settling.
+     - Fixed. With the reworked path the locked step gives 2.5 to 8.2 % overshoot and 7.3 to 16.0 ns settling.
    * - R25
      - Releasing M22's short at ``bias_good`` fixes CC's charge before the servo has moved vd, so vg ends 0.5 V high and decays over milliseconds.
      - ``ready`` latch, reset while ``bias_good`` is low, set once when the servo first brings vd into its window.
      - ``dc`` at every corner with 0, 1 nA and 1 uA, ``startup_mismatch``
-     - Built. ``ready`` is set 46 to 114 us after the ramp with 0 and 1 nA and 88 to 169 us with 1 uA (``dc``). ``startup`` still reads 299 us, because nodes drift by more than 1 mV after the short opens.
+     - Built. ``ready`` is set 44 to 102 us after the ramp with 0 and 1 nA and 91 to 169 us with 1 uA (``dc``). ``startup`` still reads 299 us, because nodes drift by more than 1 mV after the short opens.
    * - R26
      - Acquire mode with ten times both gains slews only about 1.8 nA/us, so 1 uA at power-up takes about 0.5 ms.
      - Acquire integral gain near 2e-2 A/(V s).
      - ``dc`` with 1 uA, ``dcstep``, ``servo``, ``servo10k``
-     - Built, with an acquire integral gain near 0.1 A/(V s) and the attenuation lowered from 20 to 5 in acquire mode. With 1 uA the servo takes the current over at every corner, and ``ready`` is set 88 to 169 us after the ramp.
+     - Built, with an acquire integral gain near 0.1 A/(V s) and the attenuation lowered from 20 to 5 in acquire mode. With 1 uA the servo takes the current over at every corner, and ``ready`` is set 91 to 169 us after the ramp.
    * - R27
      - A mode change that carries the integrator over still steps the proportional current, and the track loop's answer leaves the window, so the modes cycle.
      - Bumpless change.
@@ -166,7 +166,7 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - The idle 100 kOhm follower follows vg below its 10 kHz pole and returns its C1b current into R2, so the 10 kOhm range reads +1.6 dB at 100 kHz.
      - The idle follower's gate goes to vdd and its source and cascode gate are off, so it cannot conduct.
      - ``ac10k`` at fast_hot (``ripple_db``, ``lf_peak_db``)
-     - Fixed at fast_hot: ``ripple_10k`` reads 0.62 dB and ``lf_peak_10k`` 0.57 dB there.
+     - Fixed at fast_hot: ``ripple_10k`` reads 0.59 dB and ``lf_peak_10k`` 0.54 dB there.
    * - R29
      - Follower a's pole is only 1.0 to 1.4 times the fast_cold crossover, so the step overshoots 11 to 16 % at 0.4 pF.
      - Follower a at 0.34 mA into 1.03 kOhm, with a zero from the resistor in series with Ccomp (the plan's sink beside R2 was measured as too nonlinear).

@@ -2,7 +2,7 @@
 
 This IP is a low-noise transimpedance amplifier for the receiver of an optical time-domain reflectometer. It converts the photocurrent of a 0.4 to 1.0 pF photodiode into a voltage for a 0.5 pF ADC input, with two ranges of 10 kOhm and 100 kOhm chosen by a static pin. It runs from one supply of 1.14 to 1.26 V on IHP SG13G2, with sg13_lv MOS devices, rppd resistors and cap_cmim capacitors only. The transimpedance is set by a capacitor ratio and one resistor, so the feedback network adds almost no noise: the schematic reads 0.57 to 0.78 pA/rtHz over 1 to 40 MHz in the 100 kOhm range over the corners, against a limit of 2.5 pA/rtHz.
 
-The circuit is the capacitive-feedback TIA with a PMOS-transistor bias for its source follower (A. Romanova, "Design of Transimpedance Amplifiers for Broadband Time-Domain Optical Reflectometer Systems", doctoral dissertation, sections 2.2 to 2.5), carried from 1.8 V to 1.2 V. Every block is transistor level. The DC servo has a track and an acquire mode and a latched start-up, and both signal paths are sized for their full-scale swing. On the schematic, the transimpedance at 10 kOhm, both bandwidths, the noise, the 10 kOhm step and every loop margin are met at all five locked corners. The rows still open are listed in `signoff/pending`. Layout, the model and the datasheet come next.
+The circuit is the capacitive-feedback TIA with a PMOS-transistor bias for its source follower (A. Romanova, "Design of Transimpedance Amplifiers for Broadband Time-Domain Optical Reflectometer Systems", doctoral dissertation, sections 2.2 to 2.5), carried from 1.8 V to 1.2 V. Every block is transistor level. The DC servo has a track and an acquire mode and a latched start-up, and both signal paths are sized for their full-scale swing. On the schematic, both transimpedances, both bandwidths, the noise, the 10 kOhm step, the pulse figure and every loop margin are met at all five locked corners, and the DC servo stays in track mode once it has acquired. The rows still open are listed in `signoff/pending`. Layout, the model and the datasheet come next.
 
 ## Block diagram
 
@@ -28,39 +28,43 @@ Figures come from the schematic (no block is drawn yet), from the `signoff run s
 
 | Row | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| zt_10k | 79 to 81 dBOhm | 79.94 | 79.01 | fast_cold | schematic | met |
-| zt_100k | 99 to 101 dBOhm | 100.03 | 101.40 | slow_hot | schematic | pending |
-| bw_10k | at least 150 MHz | 225.5 | 187.5 | slow_hot | schematic | met |
-| bw_100k | at least 40 MHz | 82.5 | 67.9 | slow_hot | schematic | met |
-| ripple_10k | at most 1 dB | 0.72 | 1.25 | slow_cold | schematic | pending |
-| ripple_100k | at most 1 dB | 0.93 | 8.47 | slow_hot | schematic | pending |
-| noise_100k | at most 2.5 pA/rtHz | 0.65 | 0.78 | fast_hot | schematic | met |
-| overshoot_10k | at most 10 % | 6.1 (0.4 pF) | 7.6 | fast_hot, 0.4 pF | schematic | met |
-| settling_10k | at most 20 ns | 8.4 (0.4 pF) | 17.7 | slow_cold, 0.4 pF | schematic | met |
+| zt_10k | 79 to 81 dBOhm | 79.94 | 79.02 | fast_cold | schematic | met |
+| zt_100k | 99 to 101 dBOhm | 100.05 | 100.88 | slow_hot | schematic | met |
+| bw_10k | at least 150 MHz | 222.9 | 184.2 | slow_hot | schematic | met |
+| bw_100k | at least 40 MHz | 75.6 | 62.0 | slow_hot | schematic | met |
+| ripple_10k | at most 1 dB | 0.68 | 1.15 | slow_cold | schematic | pending |
+| ripple_100k | at most 1 dB | 0.74 | 0.91 | slow_cold | schematic | met |
+| noise_100k | at most 2.5 pA/rtHz | 0.65 | 0.79 | fast_hot | schematic | met |
+| overshoot_10k | at most 10 % | 7.0 (0.4 pF) | 8.2 | fast_hot, 0.4 pF | schematic | met |
+| settling_10k | at most 20 ns | 8.5 (0.4 pF) | 16.0 | slow_cold, 1.0 pF | schematic | met |
 | linearity_10k | at most 1 % | not run there | output 13 mVpp, no value | slow_cold | schematic | pending |
 | linearity_100k | at most 1 % | not run there | output 0.04 mVpp, no value | slow_cold | schematic | pending |
 | power | at most 10 mW | 2.86 | 2.86 | typical | schematic | met |
 | function_typical | at most 1 dB | 0.14 | 0.14 | typical | schematic | met |
-| function | at most 1 dB | 0.14 | 1.006 | fast_cold | schematic | pending |
-| stability_10k | at least 45 deg | 61.7 (0.4 pF) | 60.3 | fast_hot, 0.4 pF | schematic | met |
-| stability_100k | at least 45 deg | 68.5 (0.4 pF) | 68.2 | fast_cold, 0.4 pF | schematic | met |
-| stability_servo | at least 45 deg | 82.2 (1 nA) | 73.8 | fast_hot, 1 uA | schematic | met |
+| function | at most 1 dB | 0.14 | 0.96 | slow_hot | schematic | met |
+| stability_10k | at least 45 deg | 60.4 (0.4 pF) | 59.3 | fast_hot, 0.4 pF | schematic | met |
+| stability_100k | at least 45 deg | 64.9 (0.4 pF) | 63.5 | fast_hot, 0.4 pF | schematic | met |
+| stability_servo | at least 45 deg | 81.5 (1 nA) | 78.9 | slow_cold, 1 uA | schematic | met |
 | model_noise | at most 1.5 dB | no model yet | | | none | pending |
-| zt_10k_mismatch | 79 to 81 dBOhm | 79.91 to 80.04 | 79.91 | 16 samples | schematic | met |
-| zt_100k_mismatch | 99 to 101 dBOhm | 99.96 to 100.14 | 100.14 | 16 samples | schematic | met |
-| bw_10k_stretch | at least 250 MHz | 225.5 | 187.5 | slow_hot | schematic | stretch, missed |
-| output_dc_sigma | at most 20 mV | 9.4 mV | 9.4 mV | 16 samples | schematic | stretch, met |
-| lf_peak_10k | at most 1 dB | 0.62 | 6.71 | slow_cold | schematic | pending |
-| lf_peak_100k | at most 1 dB | 0.73 | 21.0 | slow_hot | schematic | pending |
-| stability_servo_10k | at least 45 deg | 82.3 (1 nA) | no value at 1 of 10 runs | typical, 1 uA | schematic | pending |
-| dcstep_recovery | at most 50 us | 89 | 95 | slow_hot | schematic | pending |
-| overload_recovery | at most 20 us | not back within 1 dB in the run (149 us) | no value at 1 of 10 runs | every corner | schematic | pending |
-| overload_input_high | in at most VDD + 0.3 V | 1.77 V at 10 kOhm | no value at 1 of 10 runs | every corner at 10 kOhm | schematic | pending |
-| overload_input_low | in at least -0.3 V | 0.46 V | no value at 1 of 10 runs | slow_hot, 100 kOhm | schematic | pending |
+| zt_10k_mismatch | 79 to 81 dBOhm | 79.86 to 80.03 | 79.86 | 16 samples | schematic | met |
+| zt_100k_mismatch | 99 to 101 dBOhm | 99.93 to 100.17 | 100.17 | 16 samples | schematic | met |
+| bw_10k_stretch | at least 250 MHz | 222.9 | 184.2 | slow_hot | schematic | stretch, missed |
+| output_dc_sigma | at most 20 mV | 9.9 mV | 9.9 mV | 16 samples | schematic | stretch, met |
+| lf_peak_10k | at most 1 dB | 0.61 | 6.62 | slow_cold | schematic | pending |
+| lf_peak_100k | at most 1 dB | 0.70 | 0.80 | fast_cold | schematic | met |
+| stability_servo_10k | at least 45 deg | 82.1 (1 nA) | 79.5 | slow_cold, 1 uA | schematic | met |
+| dcstep_recovery | at most 50 us | 79 | 99 | slow_hot | schematic | pending |
+| overload_recovery | at most 20 us | 149 (10 kOhm), 67 (100 kOhm) | not back within 1 dB in the run (150 us) | slow_cold, slow_hot, 100 kOhm | schematic | pending |
+| overload_input_high | in at most VDD + 0.3 V | 1.77 V at 10 kOhm | 1.73 V (limit 1.44 V) | slow_cold, 10 kOhm | schematic | pending |
+| overload_input_low | in at least -0.3 V | 0.46 V | 0.41 V | fast_hot, 10 kOhm | schematic | met |
 | startup | at most 100 us | not settled in the 300 us run | not settled | every corner | schematic | pending |
 | startup_mismatch | at most 100 us | not settled | not settled | 16 samples | schematic | pending |
+| servo_hold | vd within 50 mV of bias_vd | 6.5 mV (10 kOhm), 10.9 mV (100 kOhm) | 13.5 mV | slow_hot, 100 kOhm | schematic | met |
+| servo_hold_exits | no exit from track mode | 0 | 0 | every corner, both ranges | schematic | met |
+| servo_hold_mismatch | vd within 50 mV of bias_vd | 6.2 to 21.3 mV | 21.3 mV | sample 7 of 8, 100 kOhm | schematic | met |
+| servo_hold_exits_mismatch | no exit from track mode | 0 | 0 | 8 samples in each range | schematic | met |
 
-The DC servo settles `vd` at every corner, so the AC, step, loop and noise rows now hold over the corners. The rows that stay open have three main causes that are not found yet: a low-frequency peak at the ss corners (about 6 dB between 1 and 30 kHz at 10 kOhm, 21 dB at slow_hot and 100 kOhm), a core that leaves its operating point under the full-scale sine at slow_cold, and nodes that still drift by more than 1 mV after the start-up short opens. The op benches take their operating point from 300 us of power-up transient, because ngspice's operating-point search does not find the servo's run state. The signoff report notes this for each of them. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
+The DC servo acquires `vd` at every corner and then holds track mode (the `hold` rows), so the AC, step, pulse, loop and noise rows hold over the corners. Among the rows that stay open, three causes stand out: a broad low-frequency peak at the ss corners in the 10 kOhm range (6.6 dB at slow_cold and 5.1 dB at slow_hot between 1 and 30 kHz), set by the follower sources' output resistance; a core that leaves its operating point under the full-scale sine at slow_cold; and nodes that still drift by more than 1 mV after the start-up short opens. The recovery rows and the level of `in` under overload stand in `signoff/pending` with their figures. The op benches take their operating point from 300 us of power-up transient, because ngspice's operating-point search does not find the servo's run state. The signoff report notes this for each of them. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
 
 ## Ports
 
@@ -94,7 +98,7 @@ make check
 
 `make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold. `make crossings` runs `signoff/crossings.toml`, the `ac10k`, `ac100k`, `dc` and `loop10k` benches at the crossings of the specification's ranges (ss with low-resistance passives at -20 C, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, tt at -20 C and at 85 C). It is a sweep outside CI, and its results are recorded in `doc/design_review.rst`.
 
-A whole `.ci/run` took 2945 s (about 49 minutes) on an 8-core machine in a fresh clone, with other simulations sharing the cores, above the 30 minutes that CI aims at. Most of it is the 87 runs of the op benches, each with one to three power-up transients of 300 us.
+A whole `.ci/run` took 1329 s (about 22 minutes) on an 8-core machine in a fresh clone, with no other simulation running. Most of it is the power-up transients of 300 us that every op bench and the transient benches start with, and the 1.5 ms runs of `hold`.
 
 ## Project layout
 
