@@ -111,7 +111,7 @@ With Ccomp at 0.54 pF the 10 kOhm step overshot by 11.2 % with a 0.4 pF photodio
 Step bench drove vsa out of its window
 --------------------------------------
 
-With C2a at 0.15 pF a 0.5 uA step ramps vsa at 3.3 V/us, so vsa left its window within 60 ns. The step is now 0.25 uA. Because 1 % of that step is 25 uV, the step deck tightens the tolerances (reltol 1e-5) for its own run. A reltol of 1e-6 gave the same overshoot and settling to four digits at typical and slow_cold.
+With C2a at 0.15 pF a 0.5 uA step ramps vsa at 3.3 V/us, so vsa left its window within 60 ns. The step was then cut to 0.25 uA. The reworked path keeps vsa in its window with the locked 0.5 uA, which the step deck uses again (R24 of the design review). Because 1 % of that step is 50 uV, the step deck tightens the tolerances (reltol 1e-5) for its own run. A reltol of 1e-6 gave the same overshoot and settling to four digits at typical and slow_cold.
 
 Transient decks ran with sub-ns steps from time zero
 ----------------------------------------------------
@@ -168,7 +168,7 @@ These benches check the servo, start-up and overload behaviour that the third re
    * - ``hold``
      - power-up at 1 nA as in ``dc``, run to 1.5 ms, in both ranges (``zt``), with the reference and the range pin ramped with the supply
      - from 0.5 to 1.5 ms: ``vd_offset_mv`` (largest \|vd - bias_vd\|), ``track_exits``, ``acquire_us`` (time out of track mode), ``out_wander_mv``
-     - about 70 s for each range
+     - about 30 s for each range at fast_hot, at 200 ns steps
 
 The run times are those of one ngspice process on this machine. ``dcstep`` took 1 min 35 s at slow_cold, 1 min 38 s at slow_hot, 2 min 11 s at fast_cold and 2 min 16 s at fast_hot. ``dc`` was not run at the other corners, so its times there are not known.
 
@@ -187,6 +187,11 @@ How track hold is measured
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An exit from track mode is a fall of the servo's ``track`` line below mid-supply, and a second exit counts only after the line has risen above mid-supply plus a tenth of VDD. ``hold`` limits its step to 200 ns and sets ``trtol=1``, which gave the exit counts and offsets of a 20 ns run to within 0.4 mV. With the default ``trtol``, 100 and 200 ns steps stopped with "timestep too small" at some corners. With ``trtol=1`` a 500 ns step still stopped in four of the sixteen mismatch samples and a 200 ns step at slow_cold, each where the acquire switches' midpoints snapped to vdd at the end of the fade. Those pull-ups now turn on over a few us. The measurement refuses a run that ends before 1.5 ms, a window with fewer than 1000 points or a step over 1 us in it.
+
+How the step is measured
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``step10k`` feeds a 0.5 uA photocurrent step with a 1 ns edge 150 us after the supply ramp, and keeps ``out`` from 20 ns before the step to 70 ns after it. The baseline is the mean of ``out`` over the 10 ns before the step, and the final value the mean 50 to 60 ns after it. Overshoot is the largest excursion beyond the final value in the step's direction, as a share of the step. Settling is the time from the step until the output stays within 1 % of the step around the final value, to the end of the kept window. At the ss corners the flat top still rises slowly after that window, through the follower sources' output resistance that also gives the open ``ripple_10k`` and ``lf_peak_10k`` rows, so a final value read later gives a longer settling time.
 
 How start-up is measured
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -720,7 +725,7 @@ With C1a at 1.03 pF a unit, the 10 kOhm pulses of ``pulse`` read +1.01 dB at slo
 Corners on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the servo that holds track mode and the reworked paths, the ``signoff run`` of ``.ci/run`` on a fresh clone of this release met ``zt_10k``, ``zt_100k``, ``bw_10k``, ``bw_100k``, ``ripple_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``function``, ``stability_10k``, ``stability_100k``, ``stability_servo``, ``stability_servo_10k``, ``lf_peak_100k`` and the four ``hold`` rows at all five corners, and both mismatch rows (79.86 to 80.03 dBOhm and 99.93 to 100.17 dBOhm). ``function`` reads 0.14 dB at typical and 0.79 to 0.96 dB at the other corners (slow_hot the largest). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range; its cause is given below. At slow_cold the full-scale sine of ``linear10k`` and ``linear100k`` takes the core off its operating point, so the swing table of the plan could not be measured there.
+With the servo that holds track mode and the reworked paths, the ``signoff run`` of ``.ci/run`` on a fresh clone of this release met ``zt_10k``, ``zt_100k``, ``bw_10k``, ``bw_100k``, ``ripple_100k``, ``noise_100k``, ``overshoot_10k``, ``settling_10k``, ``function``, ``stability_10k``, ``stability_100k``, ``stability_servo``, ``stability_servo_10k``, ``lf_peak_100k`` and the four ``hold`` rows at all five corners, and both mismatch rows (79.86 to 80.03 dBOhm and 99.93 to 100.17 dBOhm). ``function`` reads 0.14 dB at typical and 0.79 to 0.96 dB at the other corners (slow_hot the largest). The rows that stay open are listed in ``signoff/pending`` with their figures. The ss corners show a broad peak of about 6 dB between 1 and 30 kHz in the 10 kOhm range; its cause is given below. At slow_cold ``linear10k`` and ``linear100k`` give no value, because they start their sine at its peak after 300 us and ngspice's SIN source holds that peak (15 uA and 1.5 uA) as DC before its delay, beyond the servo's 1 uA range. With the source held at zero until the sine starts and the input set for a 0.3 Vpp output (a run outside CI, schematic), the amplifier keeps its operating point at slow_cold in both ranges, and the 10 kOhm output at 37.5 MHz departs from a fitted sine by more than 1 % of 0.3 V, so ``linearity_10k`` fails there. ``linearity_100k`` has no valid figure until the deck is corrected, and the swing table of the plan has not been measured at slow_cold.
 
 Low-frequency peak at the ss corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -131,12 +131,12 @@ The first cut was reviewed at its landing by reading its netlists and running it
      - R2 (C1a + C2a) of 1.66 ns needs 0.77 Vpp at vsa for a 0.3 Vpp output at 37.5 MHz.
      - R2 (C1a + C2a) near 10.8 ns.
      - ``linear10k`` at slow_cold
-     - Open. The reworked path is in the cells, but at slow_cold the full-scale sine takes the core off its operating point, so ``linearity_10k`` gives no value there. Rework with an ideal servo, harness: 1.54 %.
+     - Open. The reworked path is in the cells. ``linear10k`` feeds the sine's 15 uA peak as DC through power-up and gives no value at slow_cold. With that source held at zero until the sine starts (outside CI), ``linearity_10k`` fails at slow_cold. Rework with an ideal servo, harness: 1.54 %.
    * - R22
      - RSb of 0.9 kOhm makes vsb' swing 0.46 Vpp at full scale.
      - RSb of 0.5 kOhm with 5.5 pF across it.
      - ``linear100k`` at slow_cold
-     - Open, for the same reason as R21 (``linear100k`` at slow_cold gives no value). Rework with an ideal servo, harness: 0.79 %.
+     - Open. ``linear100k`` feeds the sine's 1.5 uA peak as DC through power-up, beyond the servo's 1 uA range, so ``linearity_100k`` has no valid figure at slow_cold yet. Rework with an ideal servo, harness: 0.79 %.
    * - R23
      - The follower sources' cascode gate line, held by a diode alone, gives the 10 kOhm step a 29 ns tail.
      - A local NMOS follower drives each path's cascode gate.

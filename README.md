@@ -24,7 +24,7 @@ The loop holds `in` near AC ground, so the photocurrent flows through C2 of the 
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), from the `signoff run signoff/tia.toml` inside `.ci/run` on a fresh clone of this release, at the locked corners. "Worst" is the worst value over the corners or samples that the row covers, and "no value" counts the runs whose measurement refused a broken run (an amplifier off its operating point), which fail the row. Rows marked pending stand in `signoff/pending` with their reason. The project's own rows follow the locked ones.
+Figures come from the schematic (no block is drawn yet), from the `signoff run signoff/tia.toml` inside `.ci/run` on a fresh clone of this release, at the locked corners. "Worst" is the worst value over the corners or samples that the row covers, and "no value" counts the runs whose measurement refused a broken run (an amplifier off its operating point), which fail the row. Rows marked pending stand in `signoff/pending` with their reason. The project's own rows follow the locked ones. Overshoot and settling use a 0.5 uA photocurrent step with a 1 ns edge. Settling is the time from the step until the output stays within 1 % of the step around its mean 50 to 60 ns after the step, read to 70 ns after the step. At the ss corners the output still rises slowly after that, through the follower sources' output resistance that also gives the open `ripple_10k` and `lf_peak_10k` rows, so a final value read later gives a longer time.
 
 | Row | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Figures come from the schematic (no block is drawn yet), from the `signoff run s
 | noise_100k | at most 2.5 pA/rtHz | 0.65 | 0.79 | fast_hot | schematic | met |
 | overshoot_10k | at most 10 % | 7.0 (0.4 pF) | 8.2 | fast_hot, 0.4 pF | schematic | met |
 | settling_10k | at most 20 ns | 8.5 (0.4 pF) | 16.0 | slow_cold, 1.0 pF | schematic | met |
-| linearity_10k | at most 1 % | not run there | output 13 mVpp, no value | slow_cold | schematic | pending |
-| linearity_100k | at most 1 % | not run there | output 0.04 mVpp, no value | slow_cold | schematic | pending |
+| linearity_10k | at most 1 % | not run there | fails: more than 1 % off a fitted sine (run outside CI); the CI deck gives no value | slow_cold | schematic | pending |
+| linearity_100k | at most 1 % | not run there | no valid figure yet: the deck feeds the sine's peak as DC through power-up | slow_cold | schematic | pending |
 | power | at most 10 mW | 2.86 | 2.86 | typical | schematic | met |
 | function_typical | at most 1 dB | 0.14 | 0.14 | typical | schematic | met |
 | function | at most 1 dB | 0.14 | 0.96 | slow_hot | schematic | met |
@@ -64,7 +64,7 @@ Figures come from the schematic (no block is drawn yet), from the `signoff run s
 | servo_hold_mismatch | vd within 50 mV of bias_vd | 6.2 to 21.3 mV | 21.3 mV | sample 7 of 8, 100 kOhm | schematic | met |
 | servo_hold_exits_mismatch | no exit from track mode | 0 | 0 | 8 samples in each range | schematic | met |
 
-The DC servo acquires `vd` at every corner and then holds track mode (the `hold` rows), so the AC, step, pulse, loop and noise rows hold over the corners. Among the rows that stay open, three causes stand out: a broad low-frequency peak at the ss corners in the 10 kOhm range (6.6 dB at slow_cold and 5.1 dB at slow_hot between 1 and 30 kHz), set by the follower sources' output resistance; a core that leaves its operating point under the full-scale sine at slow_cold; and nodes that still drift by more than 1 mV after the start-up short opens. The recovery rows and the level of `in` under overload stand in `signoff/pending` with their figures. The op benches take their operating point from 300 us of power-up transient, because ngspice's operating-point search does not find the servo's run state. The signoff report notes this for each of them. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
+The DC servo acquires `vd` at every corner and then holds track mode (the `hold` rows), so the AC, step, pulse, loop and noise rows hold over the corners. Among the rows that stay open, three causes stand out: a broad low-frequency peak at the ss corners in the 10 kOhm range (6.6 dB at slow_cold and 5.1 dB at slow_hot between 1 and 30 kHz), set by the follower sources' output resistance; nodes that still drift by more than 1 mV after the start-up short opens; and the linearity decks. `linear10k` and `linear100k` start their sine at its peak after 300 us, and ngspice's SIN source holds that peak (15 uA and 1.5 uA) as DC before its delay, beyond the servo's 1 uA range, so the CI runs give no value at slow_cold. With the source held at zero until the sine starts at its peak and the input set for a 0.3 Vpp output (a run outside CI, schematic), the amplifier keeps its operating point at slow_cold in both ranges, and the 10 kOhm output at 37.5 MHz departs from a fitted sine by more than 1 % of 0.3 V, so `linearity_10k` fails there. `linearity_100k` has no valid figure until the deck is corrected. The recovery rows and the level of `in` under overload stand in `signoff/pending` with their figures. The op benches take their operating point from 300 us of power-up transient, because ngspice's operating-point search does not find the servo's run state. The signoff report notes this for each of them. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
 
 ## Ports
 
