@@ -2,11 +2,10 @@
 .include cells/tia.spice
 .include benches/photodiode.spice
 
-* Ease the absolute tolerances and tighten the step control
+* Ease the absolute tolerances
 * With the default 1 pA and 1 uV, ngspice stopped with "timestep too small" where the servo hands over to track mode.
-* Each power-up runs at steps of up to 200 ns, with trtol=1 to shrink them as the mode logic switches,
-* as in the hold bench. Steps of 20 ns gave the same levels at typical and took several times as long.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-15 trtol=1
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
+.include benches/power_up.spice
 .param cpd=0.7p tramp=1u
 
 * Supply ramp, reference and range pin

@@ -2,12 +2,10 @@
 .include cells/tia.spice
 .include benches/photodiode.spice
 
-* Ease the absolute tolerances and tighten the step control
-* abstol and vntol are those of the dc bench. trtol=1 shrinks the steps as the mode logic
-* switches, which lets the step grow to 200 ns between the mode changes. With the default trtol
-* and 100 to 200 ns some corners stopped with "timestep too small" at a mode change, and with
-* 500 ns some mismatch samples stopped where the acquire switches' midpoints are pulled up.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-14 trtol=1
+* Ease the absolute tolerances
+* abstol and vntol are those of the dc bench.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-14
+.include benches/power_up.spice
 .param cpd=0.7p tramp=1u zt=10k
 .param high={(zt-10k)/90k}
 

@@ -19,11 +19,8 @@ iloop 0 vd_follower dc 0 ac 0
 xpd pd in photodiode cpd={cpd}
 cload out 0 0.5p
 
-* Power-up step control
-* The power-up runs at steps of up to 200 ns, with trtol=1 to shrink them as the mode logic
-* switches, as in the hold bench. Steps of 20 ns gave the same operating point at typical and
-* took three to four times as long.
-.option trtol=1
+* Step control of the power-up
+.include benches/power_up.spice
 
 .control
 * reach the operating point through power-up

@@ -715,7 +715,7 @@ The attempts, each judged at fast_hot and slow_hot in the 100 kOhm range from a 
 Operating point from power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice's operating-point search (gmin stepping, source stepping and its short transient fallback) does not find the run state of this servo at any corner. Nodesets on the logic nodes, on ``vd`` and on the state did not help, and neither did a shunt resistance on every node. With a failed search the AC benches read 25 to 51 dBOhm. The op benches (``ac10k``, ``ac100k``, ``noise100k``, ``loop10k``, ``loop100k``, ``servo``, ``servo10k``) therefore set ``optran 0 0 0 200n 300u 0`` with ``trtol=1``, so that each operating point is the end of a 300 us transient from zero with the supplies on. That is the state the amplifier reaches by its own power-up, not one picked by the solver. With the default trtol a 50 ns step failed with "timestep too small" at some corners; trtol=1 shrinks the steps where the mode logic switches, as in the ``hold`` bench. At typical the 200 ns steps gave the same operating points as 20 ns steps within 0.01 mV of ``vd`` and took a third to a quarter of the time (``signoff sim``, one bench at a time). A supply ramp inside the transient left the circuit in mid start-up, so it is not used. Each operating point costs about 12 to 20 s.
+ngspice's operating-point search (gmin stepping, source stepping and its short transient fallback) does not find the run state of this servo at any corner. Nodesets on the logic nodes, on ``vd`` and on the state did not help, and neither did a shunt resistance on every node. With a failed search the AC benches read 25 to 51 dBOhm. The op benches (``ac10k``, ``ac100k``, ``noise100k``, ``loop10k``, ``loop100k``, ``servo``, ``servo10k``) therefore set ``optran 0 0 0 200n 300u 0`` with ``trtol=1``, so that each operating point is the end of a 300 us transient from zero with the supplies on. That is the state the amplifier reaches by its own power-up, not one picked by the solver. With the default trtol a 50 ns step failed with "timestep too small" at some corners; trtol=1 shrinks the steps where the mode logic switches, as in the ``hold`` bench. At typical the 200 ns steps gave the same operating points as 20 ns steps within 0.01 mV of ``vd`` and took a third to a quarter of the time (``signoff sim``, one bench at a time). A supply ramp inside the transient left the circuit in mid start-up, so it is not used. ``benches/power_up.spice`` holds this step control for the op benches, ``dc`` and ``hold``. Each operating point costs about 12 to 20 s, and a bench pays for it more than once: ``op`` runs the transient, and so does each ``ac`` or ``noise`` analysis after it (two runs in ``ac10k``, three in ``servo``). Starting a second operating point by Newton from the first one's solution (``optran 1 0 0``) did not converge, and its transient fallback stopped with "timestep too small" (``ac10k`` at typical, harness), so the repeat stays.
 
 Pulse figure at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

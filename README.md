@@ -64,7 +64,7 @@ Figures come from the schematic (no block is drawn yet), from the `signoff run s
 | servo_hold_mismatch | vd within 50 mV of bias_vd | 6.2 to 21.3 mV | 21.3 mV | sample 7 of 8, 100 kOhm | schematic | met |
 | servo_hold_exits_mismatch | no exit from track mode | 0 | 0 | 8 samples in each range | schematic | met |
 
-The DC servo acquires `vd` at every corner and then holds track mode (the `hold` rows), so the AC, step, pulse, loop and noise rows hold over the corners. Among the rows that stay open, three causes stand out: a broad low-frequency peak at the ss corners in the 10 kOhm range (6.6 dB at slow_cold and 5.1 dB at slow_hot between 1 and 30 kHz), set by the follower sources' output resistance; nodes that still drift by more than 1 mV after the start-up short opens; and the linearity decks. `linear10k` and `linear100k` start their sine at its peak after 300 us, and ngspice's SIN source holds that peak (15 uA and 1.5 uA) as DC before its delay, beyond the servo's 1 uA range, so the CI runs give no value at slow_cold. With the source held at zero until the sine starts at its peak and the input set for a 0.3 Vpp output (a run outside CI, schematic), the amplifier keeps its operating point at slow_cold in both ranges, and the 10 kOhm output at 37.5 MHz departs from a fitted sine by more than 1 % of 0.3 V, so `linearity_10k` fails there. `linearity_100k` has no valid figure until the deck is corrected. The recovery rows and the level of `in` under overload stand in `signoff/pending` with their figures. The op benches take their operating point from 300 us of power-up transient, because ngspice's operating-point search does not find the servo's run state. The signoff report notes this for each of them. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
+The DC servo acquires `vd` at every corner and then holds track mode (the `hold` rows), so the AC, step, pulse, loop and noise rows hold over the corners. Among the rows that stay open, three causes stand out: a broad low-frequency peak at the ss corners in the 10 kOhm range (6.6 dB at slow_cold and 5.1 dB at slow_hot between 1 and 30 kHz), set by the follower sources' output resistance; nodes that still drift by more than 1 mV after the start-up short opens; and the linearity decks, which feed the sine's peak as DC through the power-up, so their runs at slow_cold give no value. With that source corrected (a run outside CI) the amplifier keeps its operating point there and `linearity_10k` fails; `linearity_100k` has no valid figure until the deck is corrected. `doc/design_notes.rst` ("Corners on the schematic") gives the detail. The recovery rows and the level of `in` under overload stand in `signoff/pending` with their figures. The op benches take their operating point from 300 us of power-up transient, because ngspice's operating-point search does not find the servo's run state. The signoff report notes this for each of them. `doc/design_notes.rst` records each design failure, and `doc/design_review.rst` maps every fault of the plan's reviews to its fix and result.
 
 ## Ports
 
@@ -105,7 +105,7 @@ A whole `.ci/run` took 1329 s (about 22 minutes) on an 8-core machine in a fresh
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file, and `tia.spice` that connects them |
-| `benches/` | ngspice decks, the photodiode model, the open-loop wiring that the loop benches share (`tia_open_vd.spice`, `tia_open_gate.spice`) and `measure.py` |
+| `benches/` | ngspice decks, the photodiode model, the open-loop wiring that the loop benches share (`tia_open_vd.spice`, `tia_open_gate.spice`), the power-up step control (`power_up.spice`) and `measure.py` |
 | `tools/` | `gmid.py`, the gm/ID table builder |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, `crossings.toml` for the crossings sweep, and `pending` |
 | `tests/` | pytest for the measurement module, own inputs in `tests/cases/`, the planted circuit fault in `tests/faults/` |
