@@ -98,7 +98,7 @@ make check
 
 `make check` installs the Python packages, builds the gm/ID tables, runs pytest on the measurement module and then `signoff run signoff/tia.toml`. It fails on SIGNOFF FAIL. While designing, `make sim BENCH=ac10k CORNER=typical` runs one bench at one corner, and `python3 tools/gmid.py --show nmos 0.2 12` prints a gm/ID table point at typical, slow_cold and fast_cold. `make crossings` runs `signoff/crossings.toml`, the `ac10k`, `ac100k`, `dc` and `loop10k` benches at the crossings of the specification's ranges (ss with low-resistance passives at -20 C, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, tt at -20 C and at 85 C). It is a sweep outside CI, and its results are recorded in `doc/design_review.rst`.
 
-A whole `.ci/run` took 1329 s (about 22 minutes) on an 8-core machine in a fresh clone, with no other simulation running. Most of it is the power-up transients of 300 us that every op bench and the transient benches start with, and the 1.5 ms runs of `hold`.
+A whole `.ci/run` took 1679 s (about 28 minutes) on an 8-core machine in a fresh clone with the lock beside it, with no other simulation running. Most of it is the power-up transients of 300 us that every op bench and the transient benches start with, and the 1.5 ms runs of `hold`.
 
 ## Project layout
 
